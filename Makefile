@@ -1,0 +1,68 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/weaver.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ss_hot ff_hot
+RTL := rtl/trim_sar.sv
+SENSE := -Ptrim_cosim.PHASE_KEEP=1 -Ptrim_cosim.GAIN_KEEP=1
+
+.PHONY: all setup build rtl gmid test test-measure test-logic signoff trim trim-minus3 phase-sweep \
+        errpath rfblocks lo2path clean
+
+all: build
+
+# BUILD
+setup:
+	bash scripts/setup
+
+build: setup rtl gmid
+
+rtl: build/rtl/trim_cosim.vvp build/rtl/tb_trim_sar.vvp
+
+build/rtl/trim_cosim.vvp: $(RTL) benches/trim_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 $(SENSE) -s trim_cosim -o $@ $^
+
+build/rtl/tb_trim_sar.vvp: $(RTL) tests/rtl/tb_trim_sar.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s tb_trim_sar -o $@ $^
+
+gmid: $(foreach corner,$(CORNERS),build/gmid/$(corner)/nfet_01v8_l0.15.csv)
+
+build/gmid/%/nfet_01v8_l0.15.csv: sizing/gmid.sp weaver/gmid.py
+	$(PYTHON) -m weaver.gmid sweep --corner $*
+
+# TESTS
+test: build test-measure test-logic signoff
+
+test-measure:
+	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
+
+test-logic: build/rtl/tb_trim_sar.vvp
+	vvp -n $<
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# RUNS
+trim: build
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+
+trim-minus3: rtl
+	$(SIGNOFF) sim $(CONFIG) trim_minus3 --corner tt
+
+phase-sweep: rtl
+	$(SIGNOFF) sim $(CONFIG) phase_sweep --corner tt
+
+errpath:
+	$(SIGNOFF) sim $(CONFIG) errpath --corner tt
+
+rfblocks:
+	$(SIGNOFF) sim $(CONFIG) rfblocks --corner tt
+
+lo2path:
+	$(SIGNOFF) sim $(CONFIG) lo2path --corner tt
+
+clean:
+	rm -rf build spec

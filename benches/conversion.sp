@@ -1,0 +1,17 @@
+* Conversion gain from the RF port to the IF output, mid-scale codes
+.include $ROOT/cells/weaver_core.sp
+.include $ROOT/benches/weaver_logic.inc
+.include $ROOT/benches/weaver_bench.inc
+.param vdd=1.8
+.param rf_hz=435Meg rf_volts=0.01 phase_code=32 gain_code=32 cal_at=1
+
+.control
+* XSPICE would cut trtol to 1 for the whole circuit; the bridges have explicit edges.
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+save v(if_p) v(if_n) v(rf_in)
+tran 0.1n 600n 0 0.1n
+wrdata conversion.dat v(if_p) v(if_n) v(rf_in)
+.endc
+.end

@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix.
+
+Search logic
+------------
+
+- cal_done rose at the start of cycle 33. The cycle counter starts one edge after the synchroniser
+  sees cal_en, and done was registered one edge after the last gain decision. Done is now registered
+  at the edge that ends the last strobe cycle, so it rises at the start of cycle 32.
+- The first testbench counted unknown outputs after reset in thousands. The reset was held low from
+  time zero, so the asynchronous reset never saw a falling edge and the negative-edge registers stayed
+  unknown until their first clock. The testbench now pulses reset low after time zero, as the tester does.
+- In the first whole-chain search every decision came out the same and the sequence ran at twice the
+  clock rate, with no strobe. The input bridges of d_cosim had a band between 30 and 70 % of the
+  supply in which they pass an unknown state, so each rising clock edge reached Verilog as 0-x-1, which
+  counts as two rising edges. The bridges now have one threshold at half the supply.
+- The IRR runs at static codes read 32 dB where the detector sweeps promised 44 dB. d_cosim gives its
+  outputs only after time zero, so the operating point is solved with every code bit low and the
+  LO2 path and the IF output re-settle from code 0 during the first 400 ns. The IRR window now starts
+  at 400 ns.
+
+RF mixer
+--------
+
+- A degenerated gm device at low gm/ID could not give both +10 dB and a 0.25 V leak at 1 mA, because
+  that ratio needs a gm/I near 15 per volt in the switched current. The gm device runs at gm/ID 16
+  without degeneration, the first-IF pole sits at 250 MHz, and the IF amplifier makes up the missing
+  0.7 dB.
+- The pole capacitor was first sized from the 356 ohm load alone. The switches' output resistance
+  lowers the load to about 318 ohm, so the pole landed at 286 MHz. The capacitor was resized to 1.0 pF.
+- 0.093 dB of the 0.5 dB LO1 gain error reached the first IF. The 16 um switches were too soft and
+  the gm device touched triode at the LO crossings. Switches of 32 um and a switch-gate bias 0.1 V
+  higher pass 0.072 dB.
+
+IF mixers and output
+--------------------
+
+- The first quad (gm/ID 8) expanded with LO2 (d ln out / d ln LO2 of 1.3 to 1.4), because the pair
+  with less current leaves square law first. At gm/ID 11 the slope is 0.83.
+- The lower pairs touched triode at the leak peaks and compressed the leak products by 12 %. The
+  quad-gate bias was raised from 1.40 to 1.54 V.
+- Without port dummies the b-node phase spread was 15 degrees at 330 MHz. Dummies that paired b2 with
+  the opposite-sign b3 pin, as the theta y-port does, made it worse (13 and 30 degrees), because each
+  multiplier port's load depends on its partner pin. Pairing b2 with b3 of the same sign gives 0.17
+  and 0.21 degree.
+
+Error path
+----------
+
+- A PMOS Gilbert multiplier, chosen so that an NMOS auto-zero switch could sit near ground, gave only
+  1.5 mV per degree within the gate-area limit. The multiplier is NMOS, with a low-threshold PMOS
+  auto-zero switch and its own inverter.
+- An NMOS switch on the 1.1 V summing nodes did not close at 1.62 V, ss, -20 C. It became a
+  low-threshold PMOS.
+- The Delta null moved 0.014 dB at plus and minus 5 degrees, from the multiplier's internal delay and
+  the port networks' cross-loading. A series resistor at the faster port's gates balances it.
+- With the x-port on the quads, the auto-zero left 8 % of the multiplier offset, because the quads'
+  output resistance differs between the balanced and the switching state. The ports were swapped and
+  1 % is left.
+- The first output filter gave 66 dB at 100 MHz, because the quads' output resistance halves the load.
+  The output capacitors grew to 2.4 pF and the low-pass sections were re-scaled.
+- Latch inputs clamped to ground were kicked below ground at each reset and leaked the stored offset.
+  They are clamped to a 0.54 V tap.
+- The StrongARM without internal resets and with a strong tail had about 0.1 mV of hysteresis. It has
+  internal resets and a weak tail.
+- Decisions taken during auto-zero disturbed the preamplifier outputs. The latch tail is off while
+  az is high.
+- At ff_hot, 8 um latch inputs pulled the floating storage nodes to -0.6 V. The inputs are 4 um and
+  300 fF hold the preamplifier outputs.
+
+Bias and LO2 trim
+-----------------
+
+- All-pass mirrors at L = 0.15 gave 37.5 uA from a 1:1 copy of 20 uA (DIBL and a 1:2 width slip).
+  They use L = 0.5 and equal unit widths.
+- One DAC span cannot give both plus and minus 7 degrees and 1.3 dB, because the phase moves 0.55 rad
+  and the gain 0.47 neper for one neper of bias. With strong-inversion gm1 and the pole at 35 MHz
+  the ratio is 6.2 degrees per dB, so the phase range is plus and minus 8 degrees.
+- The gain trim moved the phase by 0.63 degree over its range with the pole at 39 MHz, because the gm2
+  gate loads the C0 node and changes with igm. C0 grew to 322 fF (pole at 35 MHz) and the move is
+  0.21 degree.
+- In the first start-up circuit the shut-off device could not pull the start-up node down once the
+  core ran, leaving it at 0.93 V. The pull-up is longer (1.4 uA) and the shut-off device wider.

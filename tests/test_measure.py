@@ -1,0 +1,144 @@
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from weaver import measure
+from weaver.measure import MeasureError
+
+
+def jittered_time(stop, step, seed=7):
+    random = np.random.default_rng(seed)
+    steps = step * (0.5 + random.random(int(2 * stop / step)))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop * 1.05]
+
+
+class ToneTest(unittest.TestCase):
+    def setUp(self):
+        self.time = jittered_time(300e-9, 0.05e-9)
+
+    def signal(self, amplitude, phase):
+        t = self.time
+        return (0.7 + amplitude * np.cos(2 * np.pi * 5e6 * t + phase) + 0.05 * np.cos(2 * np.pi * 105e6 * t)
+                + 0.2 * np.cos(2 * np.pi * 330e6 * t + 1.0) + 0.2 * np.cos(2 * np.pi * 430e6 * t))
+
+    def test_amplitude_and_phase(self):
+        found = measure.tone(self.time, self.signal(0.3, 0.4), 5e6, 100e-9, 300e-9)
+        self.assertAlmostEqual(abs(found), 0.3, delta=1e-3)
+        self.assertAlmostEqual(np.angle(found), 0.4, delta=1e-3)
+
+    def test_sine_lags_cosine(self):
+        found = measure.tone(self.time, 0.1 * np.sin(2 * np.pi * 5e6 * self.time), 5e6, 100e-9, 300e-9)
+        self.assertAlmostEqual(np.angle(found), -np.pi / 2, delta=1e-3)
+
+    def test_small_tone_beside_large_ones(self):
+        found = measure.tone(self.time, self.signal(0.003, 0.0), 5e6, 100e-9, 300e-9)
+        self.assertAlmostEqual(abs(found), 0.003, delta=3e-5)
+
+    def test_window_of_broken_periods_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.tone(self.time, self.signal(0.3, 0.0), 5e6, 100e-9, 250e-9)
+
+    def test_window_outside_run_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.tone(self.time, self.signal(0.3, 0.0), 5e6, 200e-9, 400e-9)
+
+
+class RejectionTest(unittest.TestCase):
+    def test_known_ratio(self):
+        self.assertAlmostEqual(measure.irr_db(0.5, 0.005), 40.0, places=9)
+
+    def test_order_gives_sign(self):
+        self.assertAlmostEqual(measure.irr_db(0.005, 0.5), -40.0, places=9)
+
+    def test_complex_amplitudes(self):
+        self.assertAlmostEqual(measure.irr_db(0.3j, -0.003), 40.0, places=9)
+
+    def test_missing_or_broken_amplitude_fails(self):
+        for wanted, image in ((0.5, 0.0), (0.5, math.nan), (None, 0.1), (0.5, "0.1")):
+            with self.assertRaises(MeasureError):
+                measure.irr_db(wanted, image)
+
+
+class SettlingTest(unittest.TestCase):
+    def setUp(self):
+        self.time = np.linspace(0, 20e-6, 20001)
+
+    def test_rising_exponential(self):
+        value = 20e-6 * (1 - np.exp(-(self.time - 1e-6).clip(0) / 1e-6))
+        self.assertAlmostEqual(measure.settling_time(self.time, value, 0.0), 1e-6 + 1e-6 * math.log(50), delta=2e-9)
+
+    def test_falling_exponential(self):
+        value = 10e-6 + 40e-6 * np.exp(-self.time / 0.5e-6)
+        self.assertAlmostEqual(measure.settling_time(self.time, value, 0.0), 0.5e-6 * math.log(200), delta=2e-9)
+
+    def test_start_is_subtracted(self):
+        value = 20e-6 * (1 - np.exp(-(self.time - 1e-6).clip(0) / 1e-6))
+        self.assertAlmostEqual(measure.settling_time(self.time, value, 1e-6), 1e-6 * math.log(50), delta=2e-9)
+
+    def test_still_moving_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.settling_time(self.time, 1e-6 * self.time / 20e-6 + 1e-9, 0.0)
+
+    def test_zero_final_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.settling_time(self.time, np.zeros_like(self.time), 0.0)
+
+
+class ChoiceTest(unittest.TestCase):
+    def test_best_in_both_orders(self):
+        self.assertEqual(measure.best([10, 11, 12], [30.0, 45.0, 41.0]), 11)
+        self.assertEqual(measure.best([12, 11, 10], [41.0, 45.0, 30.0]), 11)
+        self.assertEqual(measure.best([1, 2], [50.0, 20.0]), 1)
+        self.assertEqual(measure.best([1, 2], [20.0, 50.0]), 2)
+
+    def test_best_with_bad_figure_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.best([1, 2], [20.0, math.nan])
+        with self.assertRaises(MeasureError):
+            measure.best([1, 2], [20.0])
+
+    def test_flip_in_both_directions(self):
+        self.assertEqual(measure.flip([30, 31, 32, 33], [0, 0, 1, 1]), 32)
+        self.assertEqual(measure.flip([30, 31, 32, 33], [1, 1, 1, 0]), 33)
+
+    def test_flip_must_be_single(self):
+        with self.assertRaises(MeasureError):
+            measure.flip([1, 2, 3, 4], [0, 1, 0, 1])
+        with self.assertRaises(MeasureError):
+            measure.flip([1, 2, 3], [1, 1, 1])
+
+
+class TableTest(unittest.TestCase):
+    def write(self, text):
+        folder = tempfile.mkdtemp()
+        path = Path(folder, "table.dat")
+        path.write_text(text)
+        return path
+
+    def test_reads_named_columns(self):
+        path = self.write(" time v(a) v(b)\n 0 1 2\n 1e-9 1.5 2.5\n 2e-9 2 3\n")
+        table = measure.read_table(path, ["v(b)"])
+        self.assertEqual(list(table["v(b)"]), [2.0, 2.5, 3.0])
+        self.assertEqual(list(table["scale"]), [0.0, 1e-9, 2e-9])
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.read_table(Path(tempfile.mkdtemp(), "absent.dat"), ["v(a)"])
+
+    def test_garbled_line_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.read_table(self.write(" time v(a)\n 0 1\n 1e-9 1x5\n 2e-9 2\n"), ["v(a)"])
+        with self.assertRaises(MeasureError):
+            measure.read_table(self.write(" time v(a)\n 0 1\n 1e-9\n 2e-9 2\n"), ["v(a)"])
+
+    def test_missing_column_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.read_table(self.write(" time v(a)\n 0 1\n 1e-9 1\n 2e-9 2\n"), ["v(c)"])
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,96 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    header = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(words)} columns where the header has {len(header)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    found = {"scale": data[:, 0]}
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name} (has {', '.join(header[:8])})")
+        found[name] = data[:, header.index(name)]
+    return found
+
+
+def tone(time, value, frequency, start, stop):
+    """Complex peak amplitude of one tone over a window of whole periods: value = |A| cos(wt + arg A)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    periods = (stop - start) * frequency
+    if stop <= start or abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds {periods:g} periods of {frequency:g} Hz, not a whole number")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise steadily")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    product = samples * np.exp(-2j * np.pi * frequency * grid)
+    return 2 * np.trapezoid(product, grid) / (stop - start)
+
+
+def irr_db(wanted, image):
+    """Image rejection from the output amplitudes of the wanted and the image run."""
+    for name, amplitude in (("wanted", wanted), ("image", image)):
+        if not (isinstance(amplitude, (int, float, complex, np.number)) and math.isfinite(abs(amplitude)) and abs(amplitude) > 0):
+            raise MeasureError(f"the {name} amplitude {amplitude!r} is not a positive finite number")
+    return 20 * math.log10(abs(wanted) / abs(image))
+
+
+def settling_time(time, value, start, share=0.02):
+    """Time from start until value stays within share of its final value (the last sample)."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    final = value[-1]
+    if not math.isfinite(final) or final == 0:
+        raise MeasureError(f"final value {final!r} can't set a band")
+    band = share * abs(final)
+    after = np.flatnonzero(time >= start)
+    tail = value[after[-max(3, after.size // 20):]]
+    if np.ptp(tail) > band:
+        raise MeasureError("the value still moves by more than its band at the end of the run")
+    outside = after[np.abs(value[after] - final) > band]
+    if outside.size == 0:
+        return 0.0
+    return float(time[outside[-1] + 1] - start)
+
+
+def best(codes, figures):
+    """The code whose figure is largest; a tie goes to the first."""
+    if len(codes) != len(figures) or not codes:
+        raise MeasureError("codes and figures differ in number, or are empty")
+    if not all(math.isfinite(figure) for figure in figures):
+        raise MeasureError("a figure is not finite")
+    return codes[int(np.argmax(figures))]
+
+
+def flip(codes, decisions):
+    """The first code at which a monotonic comparator answer changes, or MeasureError if it never or twice does."""
+    changes = [index for index in range(1, len(decisions)) if decisions[index] != decisions[index - 1]]
+    if len(changes) != 1:
+        raise MeasureError(f"the answer changes {len(changes)} times over the codes")
+    return codes[changes[0]]
