@@ -7,7 +7,7 @@ RTL := rtl/trim_sar.sv
 SENSE := -Ptrim_cosim.PHASE_KEEP=1 -Ptrim_cosim.GAIN_KEEP=1
 
 .PHONY: all setup build rtl gmid test test-measure test-logic signoff trim trim-minus3 phase-sweep \
-        errpath rfblocks lo2path clean
+        errpath rfblocks lo2path cpu-record clean
 
 all: build
 
@@ -33,7 +33,7 @@ build/gmid/%/nfet_01v8_l0.15.csv: sizing/gmid.sp weaver/gmid.py
 	$(PYTHON) -m weaver.gmid sweep --corner $*
 
 # TESTS
-test: build test-measure test-logic signoff
+test: build test-measure test-logic signoff cpu-record
 
 test-measure:
 	$(PYTHON) -m unittest discover -s tests -t . -p 'test_*.py'
@@ -45,9 +45,14 @@ signoff: rtl
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+cpu-record:
+	$(PYTHON) -m weaver.cpu build/signoff/weaver/spec
+
 # RUNS
+# The main job runs the trim command itself, because signoff sim would also judge the model rows
+# that share its bench and exit 2 while the model is not built.
 trim: build
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+	$(PYTHON) -m weaver.trim
 
 trim-minus3: rtl
 	$(SIGNOFF) sim $(CONFIG) trim_minus3 --corner tt

@@ -14,5 +14,8 @@ meas tran ianalog avg i(vvdd) from=0.35u to=3.35u
 meas tran idigital avg i(vdvdd) from=0.35u to=3.35u
 let idd = -1000 * (ianalog + idigital)
 echo "idd_ma = $&idd"
+
+* RUN RECORD
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -13,5 +13,8 @@ set wr_vecnames
 save v(if_p) v(if_n) v(rf_in)
 tran 0.1n 600n 0 0.1n
 wrdata conversion.dat v(if_p) v(if_n) v(rf_in)
+
+* RUN RECORD
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -313,5 +313,8 @@ print path_f3db_mhz mult_out_f3db_mhz beat_att_100mhz_db
 print flip_theta_0_deg flip_theta_1_deg flip_theta_2_deg flip_theta_3_deg flip_theta_4_deg flip_theta_5_deg flip_theta_6_deg flip_theta_7_deg flip_theta_8_deg flip_theta_9_deg
 print flip_eps_0_db flip_eps_1_db flip_eps_2_db flip_eps_3_db flip_eps_4_db flip_eps_5_db flip_eps_6_db flip_eps_7_db flip_eps_8_db flip_eps_9_db
 print resolve_1_in_mv resolve_1_q resolve_2_in_mv resolve_2_q resolve_3_in_mv resolve_3_q resolve_4_in_mv resolve_4_q resolve_5_in_mv resolve_5_q
+
+* RUN RECORD
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

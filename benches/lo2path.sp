@@ -120,5 +120,8 @@ let gain_per_phase_db_deg = (gain_on_phase_max_db - gain_on_phase_min_db)/(phase
 let phase_over_gain_deg = phase_on_gain_max_deg - phase_on_gain_min_deg
 print phase_mid_deg gain_mid_db phase_min_deg phase_max_deg gain_min_db gain_max_db
 print gain_on_phase_min_db gain_on_phase_max_db phase_on_gain_min_deg phase_on_gain_max_deg gain_per_phase_db_deg phase_over_gain_deg
+
+* RUN RECORD
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -234,5 +234,8 @@ let lo2_slope_signal = ln($signal_1/$signal_0)/ln(0.1575/0.1425)
 let lo2_slope_leak = ln($leak_1/$leak_0)/ln(0.1575/0.1425)
 echo lo2_slope_signal = $&lo2_slope_signal
 echo lo2_slope_leak = $&lo2_slope_leak
+
+* RUN RECORD
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -36,5 +36,8 @@ let idd_ma = -1e3*i(vvdd)[length(ib) - 1]
 let startup_kick_a = @m.xbias.xms3.msky130_fd_pr__nfet_01v8[id][length(ib) - 1]
 let startup_pullup_ua = 1e6*@m.xbias.xms1.msky130_fd_pr__pfet_01v8[id][length(ib) - 1]
 print settle_us start_us ib_ua idd_ma startup_kick_a startup_pullup_ua
+
+* RUN RECORD
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -86,5 +86,8 @@ while case le 5
   destroy all
   let case = case + 1
 end
+
+* RUN RECORD
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

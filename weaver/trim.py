@@ -10,6 +10,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="weaver.trim", description="Trim search on the whole chain, then IRR from its codes.")
     parser.add_argument("--lo1-phase", type=float, default=3.0, help="LO1 I/Q phase error, degrees")
@@ -19,18 +23,21 @@ def main(argv=None):
     setup = chain.Setup.from_environment(options.name)
     errors = {"lo1_phase_deg": options.lo1_phase, "lo1_gain_db": options.lo1_gain}
 
+    progress(f"search on the whole chain at {setup.corner}, in {setup.folder} (about 25 CPU-minutes)")
     phase, gain, done_at = chain.search(setup, "search", chain.Drive(cal_at=0.3e-6, **errors))
     print(f"trim_phase_code = {phase}")
     print(f"trim_gain_code = {gain}")
     print(f"cal_done_us = {done_at * 1e6:.4f}")
     print(f"search_cpu_s = {cpu_seconds():.1f}")
 
+    progress(f"codes {phase} and {gain}; IRR runs at 435 and 325 MHz from them and at mid-scale")
     trimmed = chain.irr(setup, "trimmed", chain.Drive(phase_code=phase, gain_code=gain, **errors))
     untrimmed = chain.irr(setup, "untrimmed", chain.Drive(**errors))
     print(f"irr_trimmed_db = {trimmed:.3f}")
     print(f"irr_untrimmed_db = {untrimmed:.3f}")
 
     if setup.corner == "tt" and abs(setup.vdd - 1.8) < 1e-6:
+        progress("IRR runs at 1.62 V with the same codes")
         low = chain.irr(setup, "trimmed_1v62", chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, **errors))
         print(f"irr_trimmed_1v62_db = {low:.3f}")
         print(f"irr_drop_1v62_db = {trimmed - low:.3f}")
