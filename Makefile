@@ -46,7 +46,7 @@ signoff: rtl
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 cpu-record:
-	$(PYTHON) -m weaver.cpu build/signoff/weaver/spec
+	$(PYTHON) -m weaver.cpu build/signoff/weaver
 
 # RUNS
 # The main job runs the trim command itself, because signoff sim would also judge the model rows

@@ -37,8 +37,9 @@ its failing case, its severity, the fix and the test or run that covers it here.
      - serious
      - The comparator's auto-zero also shorts the selected multiplier's x-port behind its coupling
        capacitors, so the stored offset holds multiplier, low-pass and preamplifier.
-     - Mismatch bench, 20 samples at ss_cold with the auto-zero as built; it also prints each
-       multiplier's raw offset in percent of full scale.
+     - Mismatch bench in CI (rows offset_phase_sigma and offset_gain_sigma), 20 fixed-seed samples at
+       ss_cold with the auto-zero as built, which also prints each multiplier's raw offset in percent
+       of full scale. Both rows are missed on the first chain and stand in ``signoff/pending``.
    * - R4 ripple
      - The 100 MHz beat of 330 and 430 MHz reaches the comparator: 0.35 degree and 0.05 dB at tt
        with an equal-section ladder.
@@ -85,4 +86,6 @@ its failing case, its severity, the fix and the test or run that covers it here.
      - moderate
      - One transient a mismatch sample, calcurrent over 3 us of calibration, the model-moving fault
        on a tt row, a line for each bench in the budget.
-     - CPU time of each bench from the final CI run, in the datasheet's run record.
+     - ``make cpu-record`` (the last step of ``make test``) prints the CPU time of each bench of the
+       signoff run, and ``.ci/run`` prints that of the whole run. The README keeps the record of the
+       run that landed.

@@ -69,19 +69,21 @@ Error path
   az is high.
 - At ff_hot, 8 um latch inputs pulled the floating storage nodes to -0.6 V. The inputs are 4 um and
   300 fF hold the preamplifier outputs.
-- The first mismatch run at ss_cold (``signoff sim`` of the mismatch bench, samples 1 and 2, on the
-  schematic) misses both offset rows by far, with 0.42 degree and 0.34 dB of sigma. Each
-  multiplier's output at its auto-zero holds 29 to 39 % (theta) and 58 to 99 % (Delta) of its output
-  for one radian or one unit of gain error, where the error-path budget allows 0.2 %. Without mismatch the same
-  deck gives 0.00003 % and an offset of 0.025 degree and 0.01 dB, so the offset is random, not
-  systematic. The preamplifier, with a gain near 9, has to store that offset, and the StrongARM's
-  own offset is divided only by that gain. Not fixed yet. The raw offset must come down (larger
-  quads, wider load resistors), and the preamplifier needs a gain of 50 or more over a range well
-  above the raw offset.
-- In the first mismatch bench the gain search stepped the bench-made Q2 amplitude by 0.01 dB, and one
-  sample's search ended on code 63 with its flip outside the range of 0.32 dB. The steps are now
-  0.02 dB, and a search that ends on its first or last code prints no offset, so the sample counts as
-  not measured instead of giving a clipped figure.
+- The mismatch bench misses both offset rows by far at ss_cold on the schematic: 1.25 degree of
+  sigma over the 17 samples whose phase null lies within the bench's 4 degrees, and 0.37 dB over all
+  20 (``signoff sim`` of the mismatch bench, 20 samples). The multiplier outputs at auto-zero show
+  why. Their sigma is 77 % (theta) and 81 % (Delta) of the output for one radian or one unit of gain
+  error, where the error-path budget allows 0.2 %. Without mismatch the same deck gives 0.00003 %
+  and an offset of 0.025 degree and 0.01 dB, so the offset is random, not systematic. The
+  preamplifier, with a gain near 9, has to store that offset, and the StrongARM's own offset is
+  divided only by that gain. Not fixed yet. The raw offset must come down (larger quads, wider load
+  resistors), and the preamplifier needs a gain of 50 or more over a range well above the raw
+  offset.
+- The first mismatch bench stepped the bench-made LO2 errors by 0.05 degree and 0.01 dB, so its
+  searches covered only 1.6 degree and 0.32 dB, and 6 of 20 phase searches and 2 gain searches ended
+  on their first or last code. The steps are now 0.125 degree and 0.04 dB (4 degrees and 1.28 dB).
+  A search that ends on its first or last code prints no offset, so the sample counts as not
+  measured instead of giving a clipped figure. Three phase searches still end there.
 
 Bias and LO2 trim
 -----------------
