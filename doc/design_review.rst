@@ -89,3 +89,57 @@ its failing case, its severity, the fix and the test or run that covers it here.
      - ``make cpu-record`` (the last step of ``make test``) prints the CPU time of each bench of the
        signoff run, and ``.ci/run`` prints that of the whole run. The README keeps the record of the
        run that landed.
+
+The first transistor chain was read in the same way, and the findings below were checked against its
+own runs. They are not fixed yet, and each stays open until the run named beside it is in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11 detector null
+     - The search gives codes 41 and 33 and 44.2 dB at tt, where static codes 43 and 35 give 57.5 dB.
+       LO1's amplitude error moves the leak's I/Q phase by -0.32 degree and the signal's by -0.05
+       degree, and the IF mixers and b-node loads add 0.19 degree.
+     - serious
+     - Make the leak carry the signal's I/Q errors: RF mixer switches at a fixed swing, IF mixer
+       lower pairs linear for the leak, matched b-node loads. No code offset in the logic.
+     - Open. Trim bench at every corner (38.9 dB at ss_hot in the run that landed); phase and gain
+       sweeps at tt and ss_hot printing flip code and best-IRR code are not built yet.
+   * - R12 comparator gain
+     - A preamplifier gain near 9 divides the StrongARM's 10.9 mV offset to 1.2 mV, 0.37 degree.
+     - serious
+     - Preamplifier gain of 50 or more in two stored stages, larger latch pair, smaller raw
+       multiplier offset.
+     - Open. The mismatch bench in CI misses both offset rows (``doc/failures.rst``).
+   * - R13 RF mixer bias
+     - Each RF mixer mirrors its own bias, about 6 % sigma of I against Q current.
+     - serious
+     - One gate-bias node for both gm devices.
+     - Open, with R6.
+   * - R14 copies with m
+     - Devices copied with m share one mismatch draw of a single device's size.
+     - serious
+     - ``mult=N`` beside every ``m=N`` of a matched device, or separate instances.
+     - Open.
+   * - R15 trim range margin
+     - Gain trim +0.806 and -0.835 dB at ss_cold, phase +5.54 and -5.39 degrees at ss_hot.
+     - moderate
+     - Plus and minus 1.0 dB and 6 degrees at the worst corner.
+     - Open. ``trimrange`` at every corner in CI gives the same figures in the run that landed.
+   * - R16 IRR window
+     - The window from 400 to 600 ns catches the IF coupling settling from code 0.
+     - moderate
+     - Codes at the operating point, a later window, or an RF-off run subtracted.
+     - Open.
+   * - R17 trim CPU
+     - The trim bench took 28.8 CPU-minutes a corner in the first landing.
+     - moderate
+     - Within 25 CPU-minutes a corner with the extracted block, IRR runs side by side.
+     - Open for the extracted block. On the schematic the run that landed took 11.1 to 12.1
+       CPU-minutes a corner (README, run time).
