@@ -111,7 +111,8 @@ cw_q q 0 5f
 .control
 * XSPICE would cut trtol to 1 for the whole circuit; the bridges have explicit edges.
 set xtrtol=7
-* Steps of 0.2 ns gave the codes of 0.1 ns steps within one LSB on two ss_cold samples, at 60% of the time.
+* Steps of 0.2 ns gave the codes of 0.1 ns steps within one code on two ss_cold samples (bench
+* steps of 0.05 degree and 0.02 dB then), at 60% of the time.
 save v(vdd) v(done) v(eth_p) v(eth_n) v(edl_p) v(edl_n)
 + v(cp5) v(cp4) v(cp3) v(cp2) v(cp1) v(cp0) v(cg5) v(cg4) v(cg3) v(cg2) v(cg1) v(cg0)
 tran 1n 16.86u 0 0.2n

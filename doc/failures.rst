@@ -73,17 +73,18 @@ Error path
   sigma over the 17 samples whose phase null lies within the bench's 4 degrees, and 0.37 dB over all
   20 (``signoff sim`` of the mismatch bench, 20 samples). The multiplier outputs at auto-zero show
   why. Their sigma is 77 % (theta) and 81 % (Delta) of the output for one radian or one unit of gain
-  error, where the error-path budget allows 0.2 %. Without mismatch the same deck gives 0.00003 %
-  and an offset of 0.025 degree and 0.01 dB, so the offset is random, not systematic. The
-  preamplifier, with a gain near 9, has to store that offset, and the StrongARM's own offset is
-  divided only by that gain. Not fixed yet. The raw offset must come down (larger quads, wider load
-  resistors), and the preamplifier needs a gain of 50 or more over a range well above the raw
-  offset.
-- The first mismatch bench stepped the bench-made LO2 errors by 0.05 degree and 0.01 dB, so its
-  searches covered only 1.6 degree and 0.32 dB, and 6 of 20 phase searches and 2 gain searches ended
-  on their first or last code. The steps are now 0.125 degree and 0.04 dB (4 degrees and 1.28 dB).
-  A search that ends on its first or last code prints no offset, so the sample counts as not
-  measured instead of giving a clipped figure. Three phase searches still end there.
+  error, where the error-path budget allows 0.2 %. A run of the same deck at ss_cold without
+  mismatch (``python3 -m weaver.run``) gives 0.00003 % and 0.0003 % and codes 32 and 32, the null
+  within half a bench step, so the offset is random, not systematic. The preamplifier, with a gain
+  near 9, has to store that offset, and the StrongARM's own offset is divided only by that gain.
+  Not fixed yet. The raw offset must come down (larger quads, wider load resistors), and the
+  preamplifier needs a gain of 50 or more over a range well above the raw offset.
+- The first mismatch bench stepped the bench-made LO2 errors by 0.05 degree and 0.01 dB, and one of
+  its first two samples ended the gain search on code 63. With 0.02 dB steps (1.6 degrees and
+  0.64 dB of range) the first 20-sample run still ended 6 phase searches and 2 gain searches on their
+  first or last code. The steps are now 0.125 degree and 0.04 dB (4 degrees and 1.28 dB). A search
+  that ends on its first or last code prints no offset, so the sample counts as not measured instead
+  of giving a clipped figure. Three phase searches still end there.
 
 Bias and LO2 trim
 -----------------
