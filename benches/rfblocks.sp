@@ -164,6 +164,13 @@ echo leak_first_if_i = $&leak_first_if_i
 echo leak_first_if_q = $&leak_first_if_q
 echo leak_third_i_db = $&leak_third_i_db
 echo leak_third_q_db = $&leak_third_q_db
+
+* I/Q ERRORS OF THE LEAK AT THE FIRST IF
+* The leak follows LO1, which lags on Q, while the 55 MHz signal follows RF - LO1 and leads on Q.
+let leak_iq_gain_error_db = decibel(mag(z_q)/mag(z_i))
+let leak_iq_phase_error_deg = -deg(z_q/z_i) - 90
+echo leak_iq_gain_error_db = $&leak_iq_gain_error_db
+echo leak_iq_phase_error_deg = $&leak_iq_phase_error_deg
 let z_li = phasor(v(li_p)[0,n-1] - v(li_n)[0,n-1], t, 50e6)
 let z_lq = phasor(v(lq_p)[0,n-1] - v(lq_n)[0,n-1], t, 50e6)
 let lo2_at_quad = mag(z_li)
@@ -182,6 +189,8 @@ foreach mixer 1 2 3 4
   let z_lo2c = real(z_lo2) - j(imag(z_lo2))
   let phase_low_{$mixer} = deg(z_low/(z_first*z_lo2c))
   let phase_high_{$mixer} = deg(z_high/(z_first*z_lo2))
+  let low_{$mixer} = z_low
+  let high_{$mixer} = z_high
   let value = mag(z_low)
   echo leak_b{$mixer}_330 = $&value
   let value = mag(z_high)
@@ -207,6 +216,23 @@ let phase_spread_330_deg = maximum(phase_low) - minimum(phase_low)
 let phase_spread_430_deg = maximum(phase_high) - minimum(phase_high)
 echo phase_spread_330_deg = $&phase_spread_330_deg
 echo phase_spread_430_deg = $&phase_spread_430_deg
+
+* IDEAL PRODUCTS OF THE b NODES
+* What ideal multipliers and low-pass filters would read from these b nodes. The DC of a product
+* of two tones is half the real part of one phasor times the conjugate of the other. With leak A
+* at the first IF, the theta product gives -A^2/2 per radian and b1^2 gives A^2/4.
+define dc(x, y) 0.5*real(x*(real(y) - j(imag(y))))
+let x_low = low_4 - low_1
+let x_high = high_4 - high_1
+let y_low = low_2 - low_3
+let y_high = high_2 - high_3
+let theta_dc = dc(x_low, y_low) + dc(x_high, y_high)
+let b1_square = dc(low_1, low_1) + dc(high_1, high_1)
+let b4_square = dc(low_4, low_4) + dc(high_4, high_4)
+let ideal_theta_deg = -180/pi*theta_dc/(b1_square + b4_square)
+let ideal_delta_db = 10*log10(b4_square/b1_square)
+echo ideal_theta_deg = $&ideal_theta_deg
+echo ideal_delta_db = $&ideal_delta_db
 destroy all
 
 * LO2 SLOPE OF THE IF MIXERS
