@@ -6,7 +6,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 RTL := rtl/trim_sar.sv
 SENSE := -Ptrim_cosim.PHASE_KEEP=1 -Ptrim_cosim.GAIN_KEEP=1
 
-.PHONY: all setup build rtl gmid test test-measure test-logic signoff trim trim-minus3 phase-sweep \
+.PHONY: all setup build rtl gmid test test-measure test-logic signoff trim trim-minus3 trim-sweep \
         errpath rfblocks lo2path cpu-record clean
 
 all: build
@@ -55,10 +55,10 @@ trim: build
 	$(PYTHON) -m weaver.trim
 
 trim-minus3: rtl
-	$(SIGNOFF) sim $(CONFIG) trim_minus3 --corner tt
+	$(SIGNOFF) sim $(CONFIG) trim_minus3 --corner ss_hot
 
-phase-sweep: rtl
-	$(SIGNOFF) sim $(CONFIG) phase_sweep --corner tt
+trim-sweep: rtl
+	$(SIGNOFF) sim $(CONFIG) trim_sweep --corner tt,ss_hot
 
 errpath:
 	$(SIGNOFF) sim $(CONFIG) errpath --corner tt

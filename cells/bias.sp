@@ -2,7 +2,7 @@
 
 * CORE
 XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=1 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 $ gm/ID 14 at 20 uA: 1.9e-6 A/um
-XMN2 pb nb sr vss sky130_fd_pr__nfet_01v8 w=10.5 l=1 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 m=4 $ K = 4, gm/ID near 19
+XMN2 pb nb sr vss sky130_fd_pr__nfet_01v8 w=10.5 l=1 nf=1 ad=3.045 as=3.045 pd=21.58 ps=21.58 m=4 mult=4 $ K = 4, gm/ID near 19
 XR sr vss vss sky130_fd_pr__res_high_po w=1.41 l=14.2 $ 3.9 kohm, sets 20 uA out
 XMP1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 8 at 20 uA: 1.41e-6 A/um
 XMP2 nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ gm/ID 8 at 20 uA: 1.41e-6 A/um

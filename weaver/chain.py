@@ -1,7 +1,7 @@
 import os
 import re
 import shutil
-import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,7 +14,9 @@ WANTED_HZ = LO1_HZ + LO2_HZ + IF_HZ
 IMAGE_HZ = LO1_HZ - LO2_HZ - IF_HZ
 CLOCK_EDGE = 50.5e-9  # first rising clock edge, mid-ramp
 CLOCK_PERIOD = 500e-9
-WINDOW = (400e-9, 600e-9)  # whole periods of every tone, after the codes have settled from the operating point
+WINDOW = (600e-9, 800e-9)  # whole periods of every tone
+NEXT_WINDOW = (800e-9, 1000e-9)
+STATIC = kit.ROOT / "benches/static_logic.inc"
 
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -58,7 +60,7 @@ class Drive:
     cal_at: float = None  # cal_en rise, or None to stay in normal mode
     logic_lag: float = 0.0  # the logic sees cal_en this much later
     vdd: float = None
-    stop: float = WINDOW[1]
+    stop: float = NEXT_WINDOW[1]
     saves: list = field(default_factory=lambda: ["v(if_p)", "v(if_n)", "v(rf_in)"])
 
 
@@ -100,20 +102,7 @@ set xtrtol=7
 
 
 def run(setup, name, text, timeout=3600):
-    path = setup.folder / f"{name}.sp"
-    path.write_text(text)
-    environment = dict(os.environ)
-    if "SPICE_USERINIT_DIR" not in environment:  # signoff gives its own start-up file, with one thread
-        (setup.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        environment["SPICE_USERINIT_DIR"] = str(setup.folder)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, capture_output=True, text=True, timeout=timeout,
-                          env=environment)
-    log = done.stdout + done.stderr
-    (setup.folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|aborted|timestep too small|no such vector", line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {path}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
-    return log
+    return kit.ngspice(text, setup.folder, name, timeout)
 
 
 def values(log):
@@ -123,24 +112,35 @@ def values(log):
     return found
 
 
-def output_tone(setup, name, drive, frequency=IF_HZ):
-    """Complex amplitude of if_p - if_n at one frequency over the window, and of the RF pin at its tone."""
+def output_tones(setup, name, drive, windows, frequency=IF_HZ):
+    """Complex amplitude of if_p - if_n at one frequency over each window.
+
+    The static pins reach the code drivers directly, so the codes are present at the operating point
+    and only the RF tone's own start settles in the run."""
     table_path = setup.folder / f"{name}.dat"
     control = (f"set wr_singlescale\nset wr_vecnames\nsave {' '.join(drive.saves)}\n"
                f"tran 0.1n {drive.stop:.6g} 0 0.1n\nwrdata {table_path.name} {' '.join(drive.saves)}")
-    run(setup, name, deck(setup, drive, name, control))
+    run(setup, name, deck(setup, drive, name, control, logic=STATIC))
     table = measure.read_table(table_path, drive.saves)
     difference = table["v(if_p)"] - table["v(if_n)"]
-    start, stop = drive.stop - (WINDOW[1] - WINDOW[0]), drive.stop
-    output = measure.tone(table["scale"], difference, frequency, start, stop)
-    port = measure.tone(table["scale"], table["v(rf_in)"], drive.rf_hz, start, stop) if drive.rf_hz else 0
-    return output, port
+    return [measure.tone(table["scale"], difference, frequency, start, stop) for start, stop in windows]
 
 
-def irr(setup, name, drive):
-    wanted, _ = output_tone(setup, f"{name}_wanted", Drive(**{**drive.__dict__, "rf_hz": WANTED_HZ}))
-    image, _ = output_tone(setup, f"{name}_image", Drive(**{**drive.__dict__, "rf_hz": IMAGE_HZ}))
-    return measure.irr_db(wanted, image)
+def irr_runs(setup, cases):
+    """IRR of each named Drive over WINDOW and NEXT_WINDOW, with all runs side by side.
+
+    The LO drives start at time zero and shift the DC levels of the coupling networks, which settle
+    over microseconds. An RF-off run of the same codes holds exactly that drift, so its output is
+    subtracted from the 435 and 325 MHz runs before their ratio is taken."""
+    tones = (("wanted", WANTED_HZ), ("image", IMAGE_HZ), ("off", 0.0))
+    runs = [(name, tone_name, Drive(**{**drive.__dict__, "rf_hz": frequency})) for name, drive in cases.items() for tone_name, frequency in tones]
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {(name, tone_name): pool.submit(output_tones, setup, f"{name}_{tone_name}", drive, (WINDOW, NEXT_WINDOW))
+                   for name, tone_name, drive in runs}
+        found = {key: future.result() for key, future in futures.items()}
+    return {name: tuple(measure.irr_db(wanted - off, image - off)
+                        for wanted, image, off in zip(found[name, "wanted"], found[name, "image"], found[name, "off"]))
+            for name in cases}
 
 
 def search(setup, name, drive):

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -25,17 +26,20 @@ def header(corner="tt"):
     return f"{models_line(process)}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
-def ngspice(deck, folder, timeout=3600):
-    """Run a deck in batch mode with one thread. Returns the log text; a failed run raises."""
+def ngspice(deck, folder, name="deck", timeout=3600):
+    """Run a deck in batch mode with one thread; returns the log text. A failed run raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    path = folder / "deck.sp"
+    path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:  # signoff gives its own start-up file, with one thread
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout, env=environment)
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0 or "Error" in log and "simulation(s) aborted" in log:
-        raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|aborted|timestep too small|no such vector", line)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {path}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
     return log

@@ -8,9 +8,12 @@ from pathlib import Path
 from . import chain, measure
 
 
+CONVERSION_WINDOW = (400e-9, 600e-9)
+
+
 def conversion(folder):
     table = measure.read_table(folder / "conversion.dat", ["v(if_p)", "v(if_n)", "v(rf_in)"])
-    start, stop = chain.WINDOW
+    start, stop = CONVERSION_WINDOW
     output = measure.tone(table["scale"], table["v(if_p)"] - table["v(if_n)"], chain.IF_HZ, start, stop)
     port = measure.tone(table["scale"], table["v(rf_in)"], chain.WANTED_HZ, start, stop)
     print(f"if_mv = {abs(output) * 1e3:.4f}")

@@ -1,15 +1,15 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from . import chain, kit, measure
+from . import chain, measure
 
 WINDOW_DETECTOR = (600e-9, 800e-9)  # whole periods of the 100 MHz beat and of LO2
-STATIC = kit.ROOT / "benches/static_logic.inc"
 
 
-def detector_control(codes, trim, other):
-    lines = ["let index = 0", f"set codes = ( {' '.join(map(str, codes))} )", "foreach code $codes"]
-    lines += [f"  alterparam {trim}_code = $code", f"  alterparam {other}_code = 32", "  reset",
+def detector_control(codes, trim, other, other_code):
+    lines = [f"set codes = ( {' '.join(map(str, codes))} )", "foreach code $codes"]
+    lines += [f"  alterparam {trim}_code = $code", f"  alterparam {other}_code = {other_code}", "  reset",
               "  save v(xcore.th_p) v(xcore.th_n) v(xcore.dl_p) v(xcore.dl_n)",
               f"  tran 0.1n {WINDOW_DETECTOR[1]:.6g} 0 0.1n",
               "  let theta = v(xcore.th_p) - v(xcore.th_n)", "  let delta = v(xcore.dl_p) - v(xcore.dl_n)",
@@ -19,69 +19,77 @@ def detector_control(codes, trim, other):
     return "\n".join(lines)
 
 
-def image_control(codes, trim, other, frequency):
-    lines = ["set wr_singlescale", "set wr_vecnames", f"set codes = ( {' '.join(map(str, codes))} )", "foreach code $codes"]
-    lines += [f"  alterparam {trim}_code = $code", f"  alterparam {other}_code = 32", "  reset",
-              "  save v(if_p) v(if_n) v(rf_in)", f"  tran 0.1n {chain.WINDOW[1]:.6g} 0 0.1n",
-              "  wrdata tone_{$code}.dat v(if_p) v(if_n) v(rf_in)", "  destroy all", "end"]
-    return "\n".join(lines)
-
-
-def detectors(setup, codes, trim, drive):
+def detectors(setup, name, codes, trim, other_code, errors):
+    """Error voltages at the comparator input, averaged over WINDOW_DETECTOR, at each code of one trim."""
     other = "gain" if trim == "phase" else "phase"
-    log = chain.run(setup, f"detector_{trim}", chain.deck(setup, drive, f"detectors over the {trim} code", detector_control(codes, trim, other),
-                                                                     logic=STATIC))
+    # The logic stays in normal mode, so the static codes reach the DACs while the error path runs.
+    drive = chain.Drive(cal_at=1e-9, logic_lag=1.0, stop=WINDOW_DETECTOR[1], **errors)
+    log = chain.run(setup, name, chain.deck(setup, drive, name, detector_control(codes, trim, other, other_code), logic=chain.STATIC))
     found = {}
     for line in log.split("\n"):
         words = line.split()
         if len(words) == 4 and words[0] == "detector":
             found[int(words[1])] = (float(words[2]), float(words[3]))
     if sorted(found) != sorted(codes):
-        raise RuntimeError(f"the detector sweep printed codes {sorted(found)}, not {sorted(codes)}")
+        raise RuntimeError(f"the detector run {name} printed codes {sorted(found)}, not {sorted(codes)}")
     return found
 
 
-def tones(setup, codes, trim, drive, frequency, name):
+def flip_code(setup, trim, other_code, errors):
+    """The code at which the comparator's answer changes: every fourth code, then each code below that flip."""
+    column = 0 if trim == "phase" else 1
+    coarse = list(range(0, 64, 4))
+    found = detectors(setup, f"detector_{trim}_coarse", coarse, trim, other_code, errors)
+    rough = measure.flip(coarse, [found[code][column] > 0 for code in coarse])
+    fine = list(range(rough - 3, rough))
+    found.update(detectors(setup, f"detector_{trim}_fine", fine, trim, other_code, errors))
+    codes = sorted(found)
+    return measure.flip(codes, [found[code][column] > 0 for code in codes]), found
+
+
+def irr_over_codes(setup, trim, codes, other_code, errors, workers):
     other = "gain" if trim == "phase" else "phase"
-    folder = setup.folder / name
-    folder.mkdir(exist_ok=True)
-    chain.run(setup, name, chain.deck(setup, chain.Drive(**{**drive.__dict__, "rf_hz": frequency}), name,
-                                      image_control(codes, trim, other, frequency).replace("wrdata tone_", f"wrdata {name}/tone_"),
-                                      logic=STATIC))
-    found = {}
+    cases = {f"irr_{trim}_{code}": chain.Drive(**{f"{trim}_code": code, f"{other}_code": other_code}, **errors) for code in codes}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = dict(zip(cases, pool.map(lambda name: chain.irr_runs(setup, {name: cases[name]})[name], cases)))
+    return {code: found[f"irr_{trim}_{code}"] for code in codes}
+
+
+def sweep(setup, trim, detector_other, irr_other, errors, span, workers):
+    flip, voltages = flip_code(setup, trim, detector_other, errors)
+    codes = [code for code in range(flip - span, flip + span + 1) if 0 <= code <= 63]
+    rejection = irr_over_codes(setup, trim, codes, irr_other, errors, workers)
+    best = measure.best(codes, [rejection[code][0] for code in codes])
+    for code in sorted(voltages):
+        print(f"{trim}_{code}_theta_mv = {voltages[code][0] * 1e3:.4f}")
+        print(f"{trim}_{code}_delta_mv = {voltages[code][1] * 1e3:.4f}")
     for code in codes:
-        table = measure.read_table(folder / f"tone_{code}.dat", ["v(if_p)", "v(if_n)"])
-        found[code] = abs(measure.tone(table["scale"], table["v(if_p)"] - table["v(if_n)"], chain.IF_HZ, *chain.WINDOW))
-    return found
+        print(f"{trim}_{code}_irr_db = {rejection[code][0]:.3f}")
+        print(f"{trim}_{code}_irr_next_db = {rejection[code][1]:.3f}")
+    print(f"{trim}_flip_code = {flip}")
+    print(f"{trim}_best_code = {best}")
+    print(f"{trim}_flip_minus_best = {flip - best}")
+    if best in (codes[0], codes[-1]):
+        print(f"{trim}_best_at_sweep_edge = 1")
+    return flip, best
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="weaver.sweep", description="Error detectors and IRR over one trim code, the other at mid-scale.")
-    parser.add_argument("--trim", choices=["phase", "gain"], default="phase")
-    parser.add_argument("--codes", default="0:64:4", help="start:stop:step")
+    parser = argparse.ArgumentParser(prog="weaver.sweep",
+                                     description="Comparator flip code beside the best-IRR code, phase trim first, then gain.")
+    parser.add_argument("--span", type=int, default=4, help="IRR runs at the flip code and this many codes either side")
+    parser.add_argument("--workers", type=int, default=4, help="IRR cases run side by side, three ngspice runs each")
     parser.add_argument("--lo1-phase", type=float, default=3.0)
     parser.add_argument("--lo1-gain", type=float, default=0.5)
-    parser.add_argument("--no-irr", action="store_true")
     options = parser.parse_args(argv)
-    start, stop, step = map(int, options.codes.split(":"))
-    codes = list(range(start, stop, step))
-    setup = chain.Setup.from_environment(f"sweep_{options.trim}")
+    setup = chain.Setup.from_environment("sweep")
     errors = {"lo1_phase_deg": options.lo1_phase, "lo1_gain_db": options.lo1_gain}
 
-    found = detectors(setup, codes, options.trim, chain.Drive(cal_at=1e-9, logic_lag=1.0, **errors, stop=WINDOW_DETECTOR[1]))
-    detector = 0 if options.trim == "phase" else 1
-    for code in codes:
-        print(f"{options.trim}_{code}_theta_mv = {found[code][0] * 1e3:.4f}")
-        print(f"{options.trim}_{code}_delta_mv = {found[code][1] * 1e3:.4f}")
-    print(f"{options.trim}_flip_code = {measure.flip(codes, [found[code][detector] > 0 for code in codes])}")
-    if options.no_irr:
-        return 0
-    wanted = tones(setup, codes, options.trim, chain.Drive(**errors), chain.WANTED_HZ, "wanted")
-    image = tones(setup, codes, options.trim, chain.Drive(**errors), chain.IMAGE_HZ, "image")
-    rejection = {code: measure.irr_db(wanted[code], image[code]) for code in codes}
-    for code in codes:
-        print(f"{options.trim}_{code}_irr_db = {rejection[code]:.3f}")
-    print(f"{options.trim}_best_code = {measure.best(codes, [rejection[code] for code in codes])}")
+    # The detectors see the codes that the search gives them, mid-scale gain for the phase trim and the
+    # phase flip code for the gain trim. The gain trim's IRR runs sit at the best phase code, where the
+    # gain error alone sets the rejection.
+    phase_flip, phase_best = sweep(setup, "phase", 32, 32, errors, options.span, options.workers)
+    sweep(setup, "gain", phase_flip, phase_best, errors, options.span, options.workers)
     return 0
 
 

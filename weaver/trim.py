@@ -30,17 +30,19 @@ def main(argv=None):
     print(f"cal_done_us = {done_at * 1e6:.4f}")
     print(f"search_cpu_s = {cpu_seconds():.1f}")
 
-    progress(f"codes {phase} and {gain}; IRR runs at 435 and 325 MHz from them and at mid-scale")
-    trimmed = chain.irr(setup, "trimmed", chain.Drive(phase_code=phase, gain_code=gain, **errors))
-    untrimmed = chain.irr(setup, "untrimmed", chain.Drive(**errors))
-    print(f"irr_trimmed_db = {trimmed:.3f}")
-    print(f"irr_untrimmed_db = {untrimmed:.3f}")
-
-    if setup.corner == "tt" and abs(setup.vdd - 1.8) < 1e-6:
-        progress("IRR runs at 1.62 V with the same codes")
-        low = chain.irr(setup, "trimmed_1v62", chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, **errors))
-        print(f"irr_trimmed_1v62_db = {low:.3f}")
-        print(f"irr_drop_1v62_db = {trimmed - low:.3f}")
+    cases = {"trimmed": chain.Drive(phase_code=phase, gain_code=gain, **errors), "untrimmed": chain.Drive(**errors)}
+    at_typical = setup.corner == "tt" and abs(setup.vdd - 1.8) < 1e-6
+    if at_typical:
+        cases["trimmed_1v62"] = chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, **errors)
+    progress(f"codes {phase} and {gain}; {2 * len(cases)} IRR runs side by side at 435 and 325 MHz")
+    found = chain.irr_runs(setup, cases)
+    print(f"irr_trimmed_db = {found['trimmed'][0]:.3f}")
+    print(f"irr_trimmed_next_db = {found['trimmed'][1]:.3f}")
+    print(f"irr_untrimmed_db = {found['untrimmed'][0]:.3f}")
+    print(f"irr_untrimmed_next_db = {found['untrimmed'][1]:.3f}")
+    if at_typical:
+        print(f"irr_trimmed_1v62_db = {found['trimmed_1v62'][0]:.3f}")
+        print(f"irr_drop_1v62_db = {found['trimmed'][0] - found['trimmed_1v62'][0]:.3f}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
     return 0
 
