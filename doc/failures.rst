@@ -18,8 +18,15 @@ Search logic
   counts as two rising edges. The bridges now have one threshold at half the supply.
 - The IRR runs at static codes read 32 dB where the detector sweeps promised 44 dB. d_cosim gives its
   outputs only after time zero, so the operating point is solved with every code bit low and the
-  LO2 path and the IF output re-settle from code 0 during the first 400 ns. The IRR window now starts
-  at 400 ns.
+  LO2 path and the IF output re-settle from code 0 during the first 400 ns. The IRR window then
+  started at 400 ns.
+- Even from 400 ns, adjacent 200 ns windows at codes 41 and 33 read 44.2 to 47.3 dB. The IRR runs
+  now take the static pins through plain wires, so the codes are present at the operating point, but
+  windows from 200 ns to 2 us at tt still read 48.2 to 52.5 dB with the image near 1e-4 V. An RF-off
+  run of the same codes shows why: 1e-5 to 4e-5 V at 5 MHz whose phase wanders from window to window,
+  the drift of the coupling networks as the LO drives start at time zero. Each IRR run now has an
+  RF-off partner whose output is subtracted, and windows from 600 ns on then agree within 0.3 dB
+  (50.1 to 50.7 dB).
 
 RF mixer
 --------
@@ -97,5 +104,10 @@ Bias and LO2 trim
 - The gain trim moved the phase by 0.63 degree over its range with the pole at 39 MHz, because the gm2
   gate loads the C0 node and changes with igm. C0 grew to 322 fF (pole at 35 MHz) and the move is
   0.21 degree.
+- The first chain's trim range was plus and minus 5.4 degrees at ss_hot and 0.81 dB at ss_cold, at
+  1.62 V, against the specification's 5 and 0.8 with almost no margin for mismatch and extraction.
+  The fixed part of each DAC side was cut from 194 to 150 units and the unit raised from 89 to 111 nA,
+  so the mid-scale current stays near 20 uA and the span grows from 14 to 17 % of it. The same runs
+  then gave 6.7 degrees and 1.02 dB.
 - In the first start-up circuit the shut-off device could not pull the start-up node down once the
   core ran, leaving it at 0.93 V. The pull-up is longer (1.4 uA) and the shut-off device wider.

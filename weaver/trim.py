@@ -34,7 +34,7 @@ def main(argv=None):
     at_typical = setup.corner == "tt" and abs(setup.vdd - 1.8) < 1e-6
     if at_typical:
         cases["trimmed_1v62"] = chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, **errors)
-    progress(f"codes {phase} and {gain}; {2 * len(cases)} IRR runs side by side at 435 and 325 MHz")
+    progress(f"codes {phase} and {gain}; {3 * len(cases)} IRR runs side by side, at 435 and 325 MHz and with the RF port off")
     found = chain.irr_runs(setup, cases)
     print(f"irr_trimmed_db = {found['trimmed'][0]:.3f}")
     print(f"irr_trimmed_next_db = {found['trimmed'][1]:.3f}")
