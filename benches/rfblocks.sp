@@ -210,8 +210,17 @@ foreach mixer 2 3 4
   let value = phase_high_{$mixer}
   echo phase_430_b{$mixer}_vs_b1_deg = $&value
 end
-compose phase_low values 0 $&phase_low_2 $&phase_low_3 $&phase_low_4
-compose phase_high values 0 $&phase_high_2 $&phase_high_3 $&phase_high_4
+* Filled element by element: compose would read a minus sign between two values as a subtraction.
+let phase_low = vector(4)
+let phase_high = vector(4)
+let phase_low[0] = 0
+let phase_high[0] = 0
+let phase_low[1] = phase_low_2
+let phase_high[1] = phase_high_2
+let phase_low[2] = phase_low_3
+let phase_high[2] = phase_high_3
+let phase_low[3] = phase_low_4
+let phase_high[3] = phase_high_4
 let phase_spread_330_deg = maximum(phase_low) - minimum(phase_low)
 let phase_spread_430_deg = maximum(phase_high) - minimum(phase_high)
 echo phase_spread_330_deg = $&phase_spread_330_deg
