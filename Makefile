@@ -3,11 +3,12 @@ SIGNOFF ?= signoff
 CONFIG := signoff/weaver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ss_hot ff_hot
+CROSSED := ss_cold_1v98,ff_hot_1v62,ff_cold_1v62,ss_hot_low_rc,ff_hot_high_rc
 RTL := rtl/trim_sar.sv
 SENSE := -Ptrim_cosim.PHASE_KEEP=1 -Ptrim_cosim.GAIN_KEEP=1
 
 .PHONY: all setup build rtl gmid test test-measure test-logic signoff trim trim-minus3 trim-sweep \
-        errpath rfblocks lo2path cpu-record clean
+        errpath rfblocks lo2path crossed cpu-record clean
 
 all: build
 
@@ -68,6 +69,11 @@ rfblocks:
 
 lo2path:
 	$(SIGNOFF) sim $(CONFIG) lo2path --corner tt
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives that the
+# locked corners leave out.
+crossed: rtl
+	$(SIGNOFF) sim benches/crossed.toml rfblocks lo2path errpath startup --corner $(CROSSED) --out build/crossed
 
 clean:
 	rm -rf build spec
