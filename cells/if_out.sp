@@ -30,18 +30,41 @@ xrlp vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=20.6 $ 5.0 kohm
 xrln vdd if_n vss sky130_fd_pr__res_high_po w=1.41 l=20.6 $ 5.0 kohm
 
 * DUMMY SUMMING FOR b2 AND b3
+* The leak's 430 MHz product adds in b4 - b1 and in b2 + b3, so b2 and b3 are summed with the
+* same sign here. Each dummy node then carries the same tone as sum_p and sum_n and loads its pins alike.
 xc2p b2_p c2p sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
 xc2n b2_n c2n sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
 xc3p b3_p c3p sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
 xc3n b3_n c3n sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2
 xr2p c2p dummy_p vss sky130_fd_pr__res_high_po w=0.35 l=39.2
-xr3n c3n dummy_p vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xr3p c3p dummy_p vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xr2n c2n dummy_n vss sky130_fd_pr__res_high_po w=0.35 l=39.2
-xr3p c3p dummy_n vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xr3n c3n dummy_n vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xcdp dummy_p vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 xcdn dummy_n vss sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6
 xrdp ib dummy_p vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrdn ib dummy_n vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* NEUTRALIZING PORTS
+* A multiplier port couples its two pins through its middle node. Each b pin drives three of them,
+* which leaves one net port of coupling to its partner (b1 to b4, b2 to b3) and turns part of the
+* phase error into gain error. One more port to the partner pin of the other sign cancels it.
+xcneut1a b1_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcneut1b b4_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrneut1 ib neut1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
+xmneut1 vss neut1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as a multiplier port
+xcneut2a b1_n neut2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcneut2b b4_n neut2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrneut2 ib neut2 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
+xmneut2 vss neut2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as a multiplier port
+xcneut3a b2_p neut3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcneut3b b3_n neut3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrneut3 ib neut3 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
+xmneut3 vss neut3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as a multiplier port
+xcneut4a b2_n neut4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcneut4b b3_p neut4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xrneut4 ib neut4 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
+xmneut4 vss neut4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as a multiplier port
 
 * DUMMY MULTIPLIER PORTS FOR b2 AND b3
 * Each b1 and b4 pin drives two ports that carry only the 330 MHz leak product and one that carries
