@@ -23,7 +23,7 @@ xrsn ib sum_n vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm
 * IF AMPLIFIER
 xmap if_n sum_p srcp vss sky130_fd_pr__nfet_01v8_lvt w=9.5 l=0.3 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ gm/ID 10 at 0.15 mA: 15.7 uA/um
 xman if_p sum_n srcn vss sky130_fd_pr__nfet_01v8_lvt w=9.5 l=0.3 nf=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ gm/ID 10 at 0.15 mA: 15.7 uA/um
-xrdeg srcp srcn vss sky130_fd_pr__res_high_po w=1.41 l=2.6 $ 0.88 kohm, gain near 10.5 dB
+xrdeg srcp srcn vss sky130_fd_pr__res_high_po w=2.85 l=2.6 $ 0.44 kohm, gain near 12.5 dB
 xmtp srcp tail vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=0.5 nf=2 ad=2.509 as=5.017 pd=18.46 ps=36.92 $ gm/ID 10 at 0.15 mA: 8.7 uA/um
 xmtn srcn tail vss vss sky130_fd_pr__nfet_01v8 w=17.3 l=0.5 nf=2 ad=2.509 as=5.017 pd=18.46 ps=36.92 $ gm/ID 10 at 0.15 mA: 8.7 uA/um
 xrlp vdd if_p vss sky130_fd_pr__res_high_po w=1.41 l=20.6 $ 5.0 kohm
