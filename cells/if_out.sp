@@ -47,8 +47,9 @@ xrdn ib dummy_n vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * NEUTRALIZING PORTS
 * A multiplier port couples its two pins through its middle node. Each b pin drives three of them,
-* which leaves one net port of coupling to its partner (b1 to b4, b2 to b3) and turns part of the
-* phase error into gain error. One more port to the partner pin of the other sign cancels it.
+* which leaves one net port of coupling to its partner (b1 to b4, b2 to b3) and pulls the I/Q errors
+* at the b nodes away from those of the mixer currents. One more port to the partner pin of the
+* other sign cancels that coupling.
 xcneut1a b1_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcneut1b b4_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrneut1 ib neut1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
