@@ -83,6 +83,17 @@ proc unique {items} {
     foreach item $items {if {[lsearch -exact $seen $item] < 0} {lappend seen $item}}
     return $seen
 }
+# Signal tracks follow this order, each with a vss track on either side. The two pins of each
+# mixer sit at mirrored places in every channel, so each mixer's pins see the same wiring on average,
+# and no two signal tracks run side by side.
+set order {vdd tail fi_p fq_p fq_n fi_n gi_p gq_p gq_n gi_n s1a s2a s3a s4a s4b s3b s2b s1b
+           d1a d2a d3a d4a d4b d3b d2b d1b b1_p b2_p b3_p b4_p b4_n b3_n b2_n b1_n}
+proc ordered {nets} {
+    global order
+    set found {}
+    foreach net $order {if {[lsearch -exact $nets $net] >= 0} {lappend found $net}}
+    return $found
+}
 set count [llength $rows]
 for {set k 0} {$k <= $count} {incr k} {
     set up {}
@@ -92,20 +103,29 @@ for {set k 0} {$k <= $count} {incr k} {
         foreach unit [lindex $rows $k 1] {lappend down [lindex $unit 2]}
         if {[lindex $rows $k 0 0] != "res"} {lappend down vss}
     }
-    set channel_up($k) [unique $up]
-    set channel_down($k) [unique $down]
+    set channel_up($k) [ordered $up]
+    set channel_down($k) [ordered $down]
 }
 
 # PLACEMENT
 set y 0.0
+set east 0.0
 set terminals {}
-set spans {}
 for {set k 0} {$k <= $count} {incr k} {
     set base [expr {$y + $margin}]
-    set index 0
-    foreach net $channel_up($k) {set track($k,up,$net) [expr {$base + $index * $track_pitch}]; incr index}
-    foreach net $channel_down($k) {set track($k,down,$net) [expr {$base + $index * $track_pitch}]; incr index}
-    set y [expr {$base + $index * $track_pitch + $margin}]
+    set nets [concat $channel_up($k) $channel_down($k)]
+    set shields($k) {}
+    for {set index 0} {$index <= 2 * [llength $nets]} {incr index 2} {lappend shields($k) [expr {$base + $index * $track_pitch}]}
+    set index 1
+    foreach half {up down} {
+        foreach net [set channel_${half}($k)] {
+            set track($k,$half,$net) [expr {$base + $index * $track_pitch}]
+            incr index 2
+        }
+    }
+    set track($k,up,vss) [lindex $shields($k) 0]
+    set track($k,down,vss) [lindex $shields($k) end]
+    set y [expr {[lindex $shields($k) end] + $margin}]
     if {$k == $count} {break}
 
     lassign [lindex $rows $k] kind units
@@ -176,40 +196,51 @@ for {set k 0} {$k <= $count} {incr k} {
 }
 set height $y
 
-# VERTICAL LINES AND TRACKS
-# Metal2 runs from each terminal to its net's track in the channel, metal3 along the channel.
-set reach {}
+# VERTICAL LINES
+# Metal2 runs from each terminal to its net's track in the channel.
 foreach terminal $terminals {
     lassign $terminal k direction net x from
     set channel [expr {$direction == "up" ? $k + 1 : $k}]
     set to $track($channel,$direction,$net)
     rect m2 [expr {$x - 0.14}] [expr {min($from, $to) - 0.14}] [expr {$x + 0.14}] [expr {max($from, $to) + 0.14}]
     via via2 $x $to
-    set key $channel,$direction,$net
-    if {![info exists far($key)] || $x > $far($key)} {set far($key) $x}
+    if {$x > $east} {set east $x}
 }
 
-# NET COLUMNS
-# Each net has a metal4 column on the left that ties its tracks in every channel together.
-set nets {}
-foreach name [array names far] {lappend nets [lindex [split $name ,] 2]}
-set nets [lsort [unique $nets]]
+# NET COLUMNS AND TRACKS
+# Each net has a metal4 column on the left that ties its tracks together. Every metal3 track runs the
+# whole width, so all tracks of a channel have the same length.
 set index 0
-foreach net $nets {
-    set column($net) [expr {-2.0 - $index * $column_pitch}]
-    incr index
+set guards {}
+foreach net $order {
+    lappend guards [expr {-2.0 - $index * $column_pitch}]
+    set column($net) [expr {-2.0 - ($index + 1) * $column_pitch}]
+    incr index 2
 }
-foreach name [array names far] {
+lappend guards [expr {-2.0 - $index * $column_pitch}]
+set column(vss) [lindex $guards 0]
+set west [expr {[lindex $guards end] - 0.4}]
+foreach name [array names track] {
     lassign [split $name ,] channel direction net
-    set ty $track($name)
-    rect m3 [expr {$column($net) - 0.21}] [expr {$ty - 0.17}] [expr {$far($name) + 0.19}] [expr {$ty + 0.17}]
-    via via3 $column($net) $ty
-    lappend levels($net) $ty
+    lappend levels($net) $track($name)
 }
-foreach net $nets {
-    set low [tcl::mathfunc::min {*}$levels($net)]
-    set high [tcl::mathfunc::max {*}$levels($net)]
+for {set k 0} {$k <= $count} {incr k} {lappend levels(vss) {*}$shields($k)}
+foreach net [array names levels] {
+    set levels($net) [lsort -real -unique $levels($net)]
+    foreach ty $levels($net) {
+        rect m3 $west [expr {$ty - 0.17}] [expr {$east + 0.4}] [expr {$ty + 0.17}]
+        via via3 $column($net) $ty
+    }
+    set low [lindex $levels($net) 0]
+    set high [lindex $levels($net) end]
     rect m4 [expr {$column($net) - 0.165}] [expr {$low - 0.4}] [expr {$column($net) + 0.165}] [expr {$high + 0.4}]
+}
+
+# GUARD COLUMNS
+# A vss column on either side of every signal column keeps the long columns of I and Q nets apart.
+foreach gx $guards {
+    foreach ty $levels(vss) {via via3 $gx $ty}
+    rect m4 [expr {$gx - 0.165}] [expr {[lindex $levels(vss) 0] - 0.4}] [expr {$gx + 0.165}] [expr {[lindex $levels(vss) end] + 0.4}]
 }
 
 # PORTS
