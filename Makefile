@@ -1,4 +1,6 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF ?= signoff
 CONFIG := signoff/weaver.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -6,7 +8,7 @@ CORNERS := tt ss_cold ss_hot ff_hot
 RTL := rtl/trim_sar.sv
 SENSE := -Ptrim_cosim.PHASE_KEEP=1 -Ptrim_cosim.GAIN_KEEP=1
 
-.PHONY: all setup build rtl gmid test test-measure test-logic signoff trim trim-minus3 trim-sweep \
+.PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep \
         errpath rfblocks lo2path cpu-record clean
 
 all: build
@@ -15,7 +17,7 @@ all: build
 setup:
 	bash scripts/setup
 
-build: setup rtl gmid
+build: setup rtl gmid layout
 
 rtl: build/rtl/trim_cosim.vvp build/rtl/tb_trim_sar.vvp
 
@@ -26,6 +28,19 @@ build/rtl/trim_cosim.vvp: $(RTL) benches/trim_cosim.sv
 build/rtl/tb_trim_sar.vvp: $(RTL) tests/rtl/tb_trim_sar.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s tb_trim_sar -o $@ $^
+
+layout: build/layout/ml_quad.gds
+
+# Magic keeps going after a Tcl error in batch mode, so the GDS is removed first and must reappear.
+build/layout/ml_quad.gds: layout/ml_quad.tcl cells/ml_quad.sp
+	rm -f $@
+	$(MAGIC) layout/ml_quad.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@test -s $@ || (tail -20 build/layout.log; echo "the layout script wrote no $@"; exit 1)
+
+picture: doc/ml_quad.png
+
+doc/ml_quad.png: build/layout/ml_quad.gds layout/picture.py
+	GDS=$< PNG=$@ klayout -zz -r layout/picture.py
 
 gmid: $(foreach corner,$(CORNERS),build/gmid/$(corner)/nfet_01v8_l0.15.csv)
 
