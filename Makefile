@@ -79,8 +79,9 @@ trim-sweep: rtl
 errpath:
 	$(SIGNOFF) sim $(CONFIG) errpath --corner tt
 
+# The block bench probes the IF mixers' devices by name, so it runs on the schematic.
 rfblocks:
-	$(SIGNOFF) sim $(CONFIG) rfblocks --corner tt
+	$(SIGNOFF) sim $(CONFIG) rfblocks --corner tt --schematic
 
 lo2path:
 	$(SIGNOFF) sim $(CONFIG) lo2path --corner tt

@@ -63,7 +63,7 @@ xapi vdd_ap 0 lo2_ip lo2_in li_p li_n iph_i igm_i allpass
 xapq vdd_ap 0 lo2_qp lo2_qn lq_p lq_n iph_q igm_q allpass
 
 * IF_QUAD LO2 PORT
-* A 100 fF kit MIM per pin stands in for the if_quad LO2 port until integration.
+* A 100 fF kit MIM per pin stands in for the IF mixers' LO2 port.
 xcli_p li_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcli_n li_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xclq_p lq_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7

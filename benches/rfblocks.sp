@@ -50,7 +50,8 @@ rlo2qn lo2qn_source lq_n 1k
 * BLOCKS UNDER TEST
 xrfi vdd_rfi 0 rf lo1i_p lo1i_n ii_p ii_n ib_rfi cal cal_b rf_mixer
 xrfq vdd_rfq 0 rf lo1q_p lo1q_n iq_p iq_n ib_rfq cal cal_b rf_mixer
-xquad vdd_quad 0 ii_p ii_n iq_p iq_n li_p li_n lq_p lq_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n ib_quad if_quad
+xcoupling vdd_quad 0 ii_p ii_n iq_p iq_n li_p li_n lq_p lq_n fi_p fi_n fq_p fq_n gi_p gi_n gq_p gq_n quad_tail ib_quad if_coupling
+xquad vdd_quad 0 fi_p fi_n fq_p fq_n gi_p gi_n gq_p gq_n quad_tail b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n ml_quad
 xout vdd_out 0 b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n if_p if_n ib_out if_out
 
 * IF LOAD

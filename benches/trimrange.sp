@@ -61,7 +61,8 @@ rfqp sfqp iq_p 320
 rfqn sfqn iq_n 320
 
 * IF MIXERS AND THEIR LOAD
-xquad vdd 0 ii_p ii_n iq_p iq_n li_p li_n lq_p lq_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n ib_quad if_quad
+xcoupling vdd 0 ii_p ii_n iq_p iq_n li_p li_n lq_p lq_n fi_p fi_n fq_p fq_n gi_p gi_n gq_p gq_n quad_tail ib_quad if_coupling
+xquad vdd 0 fi_p fi_n fq_p fq_n gi_p gi_n gq_p gq_n quad_tail b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n ml_quad
 xout vdd 0 b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n if_p if_n ib_out if_out
 cifp if_p 0 1p
 cifn if_n 0 1p

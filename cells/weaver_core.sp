@@ -15,7 +15,9 @@ xdacp vdd vss ib_dacp ph5_d ph4_d ph3_d ph2_d ph1_d ph0_d ph5_b ph4_b ph3_b ph2_
 xdacg vdd vss ib_dacg gn5_d gn4_d gn3_d gn2_d gn1_d gn0_d gn5_b gn4_b gn3_b gn2_b gn1_b gn0_b api_gm apq_gm trim_dac
 
 * IF MIXERS AND OUTPUT
-xquad vdd vss ii_p ii_n iq_p iq_n li_p li_n lq_p lq_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n ib_quad if_quad
+* ML1 to ML4 are drawn, and the benches simulate their extraction.
+xcoupling vdd vss ii_p ii_n iq_p iq_n li_p li_n lq_p lq_n fi_p fi_n fq_p fq_n gi_p gi_n gq_p gq_n quad_tail ib_quad if_coupling
+xquad vdd vss fi_p fi_n fq_p fq_n gi_p gi_n gq_p gq_n quad_tail b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n ml_quad
 xout vdd vss b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n if_p if_n ib_out if_out
 
 * ERROR PATH
@@ -74,6 +76,14 @@ cw_li_p li_p vss 20f
 cw_li_n li_n vss 20f
 cw_lq_p lq_p vss 20f
 cw_lq_n lq_n vss 20f
+cw_fi_p fi_p vss 10f
+cw_fi_n fi_n vss 10f
+cw_fq_p fq_p vss 10f
+cw_fq_n fq_n vss 10f
+cw_gi_p gi_p vss 10f
+cw_gi_n gi_n vss 10f
+cw_gq_p gq_p vss 10f
+cw_gq_n gq_n vss 10f
 cw_b1_p b1_p vss 25f
 cw_b1_n b1_n vss 25f
 cw_b2_p b2_p vss 25f
