@@ -52,6 +52,42 @@ IF mixers and output
   the opposite-sign b3 pin, as the theta y-port does, made it worse (13 and 30 degrees), because each
   multiplier port's load depends on its partner pin. Pairing b2 with b3 of the same sign gives 0.17
   and 0.21 degree.
+- The error detectors nulled two to three codes from the image null (R11). On the IF-mixer side an
+  ideal product of the b nodes read 2.56 degrees and 0.043 dB where the leak reached the first IF with
+  2.68 degrees and 0.062 dB (rfblocks at tt). Four causes were found and mended in turn:
+
+  - The dummy summing network paired b2 with b3 of the opposite sign, so it carried another leak
+    product than the real one and loaded b2 and b3 unlike b1 and b4 (0.085 degree at 330 MHz).
+    b2 and b3 are now summed with the same sign.
+  - Each b pin drives three multiplier ports, which leaves one port's worth of coupling to its
+    partner pin. Even with ideal multipliers the reading was 0.06 degree and 0.007 dB low.
+    A neutralizing port to the partner pin of the other sign cancels it.
+  - The first IF carries about 35 mV of common mode at 760 MHz, which differs between I and Q. Tails
+    at 0.05 V beyond saturation were nonlinear on the leak swing and mixed that common mode into the
+    I/Q errors. The tails are now 86/1 with their sources at 0.36 V.
+  - The quads driven by the full LO2 swing reached their switching region, so the LO2 slope was
+    1.02 for the leak and 0.83 for the signal. A capacitive divider now passes about half of the
+    swing and the slopes are 0.96 and 0.98 at tt. Quads in weak inversion were tried first and made
+    it worse (0.82 against 0.73), because the difference follows frequency, not leak amplitude.
+
+  With the RF mixer of the first chain the reading is then 2.672 degrees and 0.058 dB at tt against
+  2.683 and 0.062 at the first IF, and the b-node phase spread fell to 0.010 and 0.016 degree.
+- Quad gates raised to 0.12 V below vdd starved the quads in the whole chain at ff_hot, where the bias
+  gives about 25 uA, and conversion fell to 4.7 dB. The gates sit 0.15 V below vdd, the loads are
+  1.38 kohm, and the IF amplifier gain is 1.9 dB higher.
+
+ML1 to ML4 layout
+-----------------
+
+- The first script routed each net from its devices to a track that ran only as far as its last
+  device and joined the channels through adjacent metal4 columns. The extraction gave the four
+  mixers 1.1 degrees of phase spread at 430 MHz and 7 fF between the I and Q degeneration nodes.
+  Every track now runs the whole width, each signal track and column has a vss neighbour on either
+  side, and each mixer's two pins take mirrored places in every channel. The spread fell to
+  0.15 degree, and with the larger devices of the final mixers it is 0.21 degree at 330 and 430 MHz
+  and 0.035 degree at 5 MHz (``signoff sim signoff/ml_quad.toml ml_quad --corner tt``, extracted).
+- ngspice's compose read a minus sign between two values as a subtraction, so a spread taken over
+  negative phases came out as zero. The benches now fill such vectors element by element.
 
 Error path
 ----------
