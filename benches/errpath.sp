@@ -46,15 +46,15 @@ rb4n s4n b4_n 1k
 * OTHER LOADS ON THE B NODES
 * Plain capacitors stand in for what if_out puts on the b nodes: 20 fF per pin for its output
 * network on b1 and b4, and on b2 and b3 the dummies of that network and of two err_mult ports
-* (30 fF each). The err_mult ports themselves are the real cells below.
+* (33 fF each). The err_mult ports themselves are the real cells below.
 cb1p b1_p 0 20f
 cb1n b1_n 0 20f
 cb4p b4_p 0 20f
 cb4n b4_n 0 20f
-cb2p b2_p 0 80f
-cb2n b2_n 0 80f
-cb3p b3_p 0 80f
-cb3n b3_n 0 80f
+cb2p b2_p 0 86f
+cb2n b2_n 0 86f
+cb3p b3_p 0 86f
+cb3n b3_n 0 86f
 
 * ERROR MULTIPLIERS
 xth vdd_th 0 b4_p b4_n b1_p b1_n b2_p b2_n b3_n b3_p mth_p mth_n ib_th az err_mult

@@ -14,58 +14,77 @@ xmdnn dl_n sel in_n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.1218
 xmdnp dl_n selb in_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, drives a gate only
 
 * BIAS
-xmbn ib ib vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ gm/ID 12 at 18 uA: 5.2 uA/um
+xmbn ib ib vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ gm/ID 12 at 20 uA: 5.7 uA/um
 xmbm pb ib vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ copy of xmbn
-xmbp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ gm/ID 10.5 at 18 uA: 2 uA/um
+xmbp pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ gm/ID 10.5 at 20 uA: 2.2 uA/um
 
-* PREAMPLIFIER
-* Diode loads with 85% cross-coupled copies give a gain near 9 without a common-mode loop.
-xmpt pt pb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ copy of xmbp: 16 uA tail
-xmip pa_p in_p pt vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ gm/ID 13 at 8 uA: 0.6 uA/um, 25 fF input
-xmin pa_n in_n pt vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ gm/ID 13 at 8 uA: 0.6 uA/um, 25 fF input
-xmlp pa_p pa_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gm/ID 9.5 at 4.4 uA: 4.9 uA/um
-xmln pa_n pa_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ gm/ID 9.5 at 4.4 uA: 4.9 uA/um
-xmxp pa_p pa_n vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=1 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ 0.85 x xmlp
-xmxn pa_n pa_p vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=1 nf=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28  $ 0.85 x xmlp
+* CLAMP LEVELS
+* Both levels follow vdd. The latch inputs sit near 0.58 vdd so its NMOS pair has headroom at
+* 1.62 V, and the second stage inputs near 0.42 vdd so its PMOS pair stays saturated at 1.98 V.
+xrra vdd ref_hi vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm, 7.5 uA at 1.8 V
+xrrb ref_hi ref_lo vss sky130_fd_pr__res_high_po w=0.35 l=40  $ 40 kohm
+xrrc ref_lo vss vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 kohm
 
-* OFFSET STORAGE
-* The latch inputs are clamped to a 0.54 V tap, not to vss, because the reset edge pulls them
-* several hundred mV down and a clamp drain below ground would leak the stored charge.
-* The capacitors from pa to vss hold pa and la still against that edge.
-xrrt ib ref vss sky130_fd_pr__res_high_po w=0.35 l=110  $ 110 kohm, tap at 0.7 x the xmbn gate
-xrrb ref vss vss sky130_fd_pr__res_high_po w=0.35 l=270  $ 270 kohm, 2 uA from ib
-xcsp pa_p la_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 206 fF, kT/C 0.15 mV at la
-xcsn pa_n la_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 206 fF, kT/C 0.15 mV at la
-xcpp pa_p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 300 fF against the reset kick
-xcpn pa_n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ 300 fF against the reset kick
-xmzp la_p az ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, vgs 1.1 V or more when closed
-xmzn la_n az ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, vgs 1.1 V or more when closed
+* FIRST STAGE
+xmt1 t1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=19.8 l=0.5 nf=1 ad=5.742 as=5.742 pd=40.18 ps=40.18  $ 2.2 x xmbp: 44 uA tail
+xmip o1_n in_p t1 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ gm/ID 13 at 22 uA: 0.79 uA/um, 50 fF input
+xmin o1_p in_n t1 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58  $ gm/ID 13 at 22 uA: 0.79 uA/um, 50 fF input
+xr1p o1_p vss vss sky130_fd_pr__res_high_po w=0.35 l=44  $ 45 kohm: 0.85 V at 19 uA, gain 7.4 at tt
+xr1n o1_n vss vss sky130_fd_pr__res_high_po w=0.35 l=44  $ 45 kohm: 0.85 V at 19 uA, gain 7.4 at tt
+
+* FIRST OFFSET STORAGE
+xc1p o1_p s2_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 410 fF, ten times the second stage input
+xc1n o1_n s2_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 410 fF, ten times the second stage input
+xmz1p s2_p az ref_lo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, vgs 0.9 V or more when closed
+xmz1n s2_n az ref_lo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, vgs 0.9 V or more when closed
+
+* SECOND STAGE
+xmt2 t2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58  $ copy of xmbp: 20 uA tail
+xmi2p o2_n s2_p t2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 15 at 10 uA: 0.5 uA/um, long for output resistance
+xmi2n o2_p s2_n t2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 15 at 10 uA: 0.5 uA/um, long for output resistance
+xr2p o2_p vss vss sky130_fd_pr__res_high_po w=0.35 l=90  $ 91 kohm: 0.84 V at 9 uA, gain 7.3 at tt
+xr2n o2_n vss vss sky130_fd_pr__res_high_po w=0.35 l=90  $ 91 kohm: 0.84 V at 9 uA, gain 7.3 at tt
+
+* SECOND OFFSET STORAGE
+* A PMOS clamp, because ref_hi lies above what an NMOS switch passes at 1.62 V.
+xmazi azb az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xmazp azb az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xc2p o2_p la_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 410 fF, ten times the latch input
+xc2n o2_n la_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ 410 fF, ten times the latch input
+xmz2p la_p azb ref_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, vsg 0.9 V or more when closed
+xmz2n la_n azb ref_hi vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, vsg 0.9 V or more when closed
 
 * STRONGARM LATCH
-* xmsz keeps the latch from deciding while az is high, so no decision kicks the preamplifier
-* outputs while the clamps open, and az can fall at any clock edge.
-xmci clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
-xmcp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
-xmsz sz az vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, small against xmst
-xmst st clkb sz vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak tail, about 20 uA, keeps the input pair near gm/ID 10
-xmsip sd_p la_p st vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 10 at 5 uA: 1.4 uA/um, small gate against the reset kick
-xmsin sd_n la_n st vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 10 at 5 uA: 1.4 uA/um, small gate against the reset kick
-xmspp sa_p sa_n sd_p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration, speed not critical
-xmspn sa_n sa_p sd_n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration, speed not critical
-xmsnp sa_p sa_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration, speed not critical
-xmsnn sa_n sa_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ regeneration, speed not critical
-xmsrp sa_p clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum reset
-xmsrn sa_n clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum reset
-xmsdp sd_p clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum reset, clears the decision history
-xmsdn sd_n clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum reset, clears the decision history
+* xmsz keeps the latch from deciding while az is high, so no decision kicks the stage outputs
+* while the clamps open, and az can fall at any clock edge.
+xmsz sz azb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ switch, small against the pair
+xmst st clk sz vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail
+xmsip dp la_p st vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 um2: about 2 mV a device, 35 fF input
+xmsin dn la_n st vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 um2: about 2 mV a device, 35 fF input
+xmsnp sa_p sa_n dp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regeneration, 1 um2 against its own offset
+xmsnn sa_n sa_p dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regeneration, 1 um2 against its own offset
+xmspp sa_p sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regeneration, 1 um2 against its own offset
+xmspn sa_n sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regeneration, 1 um2 against its own offset
+xmsrp sa_p clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum reset
+xmsrn sa_n clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum reset
+xmsdp dp clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum reset, clears the decision history
+xmsdn dn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum reset, clears the decision history
+
+* LATCH OUTPUT BUFFERS
+* Inverters give both latch outputs the same load whatever the SR latch holds. Loaded by the
+* SR gates directly, the latch kept its last decision for inputs of several mV at tt.
+xmbip ra_p sa_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xmbpp ra_p sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
+xmbin ra_n sa_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
+xmbpn ra_n sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
 
 * SR LATCH
-xmqp1 qx sa_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR2, drives one standard-cell input
+xmqp1 qx ra_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR2, drives one standard-cell input
 xmqp2 q qb qx vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR2, drives one standard-cell input
-xmqn1 q sa_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR2, drives one standard-cell input
+xmqn1 q ra_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR2, drives one standard-cell input
 xmqn2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR2, drives one standard-cell input
-xmqbp1 qbx sa_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR2, matches the q side load
+xmqbp1 qbx ra_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR2, matches the q side load
 xmqbp2 qb q qbx vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR2, matches the q side load
-xmqbn1 qb sa_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR2, matches the q side load
+xmqbn1 qb ra_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR2, matches the q side load
 xmqbn2 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ NOR2, matches the q side load
 .ends

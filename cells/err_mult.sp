@@ -35,19 +35,19 @@ xrqb vq ib vss sky130_fd_pr__res_high_po w=0.35 l=144  $ 145 kohm, 2 uA into ib
 * GILBERT CORE
 * The series resistors add to the delay that x meets at da and db, to balance the lag that
 * the port networks give y in the Delta instance through the 1 kohm b-node sources.
-xrgp sxp gxp vss sky130_fd_pr__res_high_po w=0.35 l=3  $ 4 kohm, set for the Delta null at +-5 degrees
-xrgn sxn gxn vss sky130_fd_pr__res_high_po w=0.35 l=3  $ 4 kohm, set for the Delta null at +-5 degrees
+xrgp sxp gxp vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 4 kohm, set for the Delta null at +-5 degrees
+xrgn sxn gxn vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 4 kohm, set for the Delta null at +-5 degrees
 xmt tail ibd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4.6 x xmbn: 100 uA tail
-xmyp da gxp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 13 at 51 uA: 12.7 uA/um, gate-area limit
-xmyn db gxn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 13 at 51 uA: 12.7 uA/um, gate-area limit
-xmx1 out_n syp da vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
-xmx2 out_p syn da vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
-xmx3 out_p syp db vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
-xmx4 out_n syn db vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
+xmyp da gxp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 13 at 51 uA: 12.7 uA/um, gate-area limit
+xmyn db gxn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 13 at 51 uA: 12.7 uA/um, gate-area limit
+xmx1 out_n syp da vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
+xmx2 out_p syn da vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
+xmx3 out_p syp db vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
+xmx4 out_n syn db vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
 
 * LOADS
-xrlp vdd out_p vss sky130_fd_pr__res_high_po w=0.35 l=18  $ 19 kohm: 0.95 V drop at 50 uA
-xrln vdd out_n vss sky130_fd_pr__res_high_po w=0.35 l=18  $ 19 kohm: 0.95 V drop at 50 uA
-xclp out_p vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34  $ 2.4 pF on 9 kohm with the quad output resistance: 7.5 MHz alone, 10 MHz with err_lpf
-xcln out_n vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34  $ 2.4 pF on 9 kohm with the quad output resistance: 7.5 MHz alone, 10 MHz with err_lpf
+xrlp vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=67  $ 19 kohm: 0.95 V drop at 50 uA
+xrln vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=67  $ 19 kohm: 0.95 V drop at 50 uA
+xclp out_p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2.4 pF on 9 kohm with the quad output resistance: 7.5 MHz alone, 10 MHz with err_lpf
+xcln out_n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2.4 pF on 9 kohm with the quad output resistance: 7.5 MHz alone, 10 MHz with err_lpf
 .ends

@@ -50,17 +50,17 @@ xrdn ib dummy_n vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcport1a b2_p port1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcport1b b3_p port1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrport1 ib port1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xmport1 vss port1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input gate of the port, 4 x 0.15 um
+xmport1 vss port1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input gate of the port, 16 x 0.15 um
 xcport2a b2_p port2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcport2b b3_p port2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrport2 ib port2 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xmport2 vss port2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input gate of the port, 4 x 0.15 um
+xmport2 vss port2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input gate of the port, 16 x 0.15 um
 xcport3a b2_n port3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcport3b b3_n port3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrport3 ib port3 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xmport3 vss port3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input gate of the port, 4 x 0.15 um
+xmport3 vss port3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input gate of the port, 16 x 0.15 um
 xcport4a b2_n port4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcport4b b3_n port4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrport4 ib port4 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xmport4 vss port4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input gate of the port, 4 x 0.15 um
+xmport4 vss port4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input gate of the port, 16 x 0.15 um
 .ends if_out
