@@ -21,7 +21,7 @@ xrsyn syn vq vss sky130_fd_pr__res_high_po w=0.35 l=120  $ 120 kohm re-bias, 13 
 * resistance they present then.
 xmazi azb az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter
 xmazp azb az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ minimum inverter
-xmaz sxp azb sxn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 0.5 kohm at vsg 1.1 V, x residue 5% in quadrature
+xmaz sxp azb sxn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 0.5 kohm at vsg 1.1 V
 xmazd syp vdd syn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ off copy of xmaz
 
 * BIAS
@@ -33,21 +33,23 @@ xrqt vdd vq vss sky130_fd_pr__res_high_po w=0.35 l=229  $ 230 kohm, y gates 0.46
 xrqb vq ib vss sky130_fd_pr__res_high_po w=0.35 l=144  $ 145 kohm, 2 uA into ib
 
 * GILBERT CORE
-* The series resistors add to the delay that x meets at da and db, to balance the lag that
-* the port networks give y in the Delta instance through the 1 kohm b-node sources.
-xrgp sxp gxp vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 4 kohm, set for the Delta null at +-5 degrees
-xrgn sxn gxn vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 4 kohm, set for the Delta null at +-5 degrees
+* The series gate resistors set the delay of x against y, which moves the Delta null when the
+* LO products carry a phase error. They are set for the Delta null at +-5 degrees.
+xrgp sxp gxp vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 0.6 kohm
+xrgn sxn gxn vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 0.6 kohm
+xrqp syp gyp vss sky130_fd_pr__res_high_po w=0.35 l=0.5  $ 1.6 kohm
+xrqn syn gyn vss sky130_fd_pr__res_high_po w=0.35 l=0.5  $ 1.6 kohm
 xmt tail ibd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4.6 x xmbn: 100 uA tail
-xmyp da gxp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 13 at 51 uA: 12.7 uA/um, gate-area limit
-xmyn db gxn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 13 at 51 uA: 12.7 uA/um, gate-area limit
-xmx1 out_n syp da vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
-xmx2 out_p syn da vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
-xmx3 out_p syp db vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
-xmx4 out_n syn db vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 12.6 at 25 uA: 12.7 uA/um, two per y node
+xmyp da gxp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 17 at 52 uA: 3.3 uA/um, gate area of two quad devices
+xmyn db gxn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 17 at 52 uA: 3.3 uA/um, gate area of two quad devices
+xmx1 out_n gyp da vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 19 at 26 uA: 3.3 uA/um, near weak inversion
+xmx2 out_p gyn da vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 19 at 26 uA: 3.3 uA/um, near weak inversion
+xmx3 out_p gyp db vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 19 at 26 uA: 3.3 uA/um, near weak inversion
+xmx4 out_n gyn db vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 19 at 26 uA: 3.3 uA/um, near weak inversion
 
 * LOADS
-xrlp vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=67  $ 19 kohm: 0.95 V drop at 50 uA
-xrln vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=67  $ 19 kohm: 0.95 V drop at 50 uA
-xclp out_p vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2.4 pF on 9 kohm with the quad output resistance: 7.5 MHz alone, 10 MHz with err_lpf
-xcln out_n vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 2.4 pF on 9 kohm with the quad output resistance: 7.5 MHz alone, 10 MHz with err_lpf
+xrlp vdd out_p vss sky130_fd_pr__res_high_po w=1.41 l=67  $ 16 kohm: 0.83 V drop at 52 uA, wide for matching
+xrln vdd out_n vss sky130_fd_pr__res_high_po w=1.41 l=67  $ 16 kohm: 0.83 V drop at 52 uA, wide for matching
+xclp out_p vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.3 pF on the loads and quads: 6 MHz at the output with err_lpf
+xcln out_n vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.3 pF on the loads and quads: 6 MHz at the output with err_lpf
 .ends
