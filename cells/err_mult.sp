@@ -9,10 +9,10 @@ xcyap ya_p syp sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 52 fF, fixed port network
 xcybp yb_p syp sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 52 fF, fixed port network
 xcyan ya_n syn sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 52 fF, fixed port network
 xcybn yb_n syn sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 52 fF, fixed port network
-xrsxp sxp ib vss sky130_fd_pr__res_high_po w=0.35 l=120  $ 120 kohm re-bias, 13 kHz with 104 fF
-xrsxn sxn ib vss sky130_fd_pr__res_high_po w=0.35 l=120  $ 120 kohm re-bias, 13 kHz with 104 fF
-xrsyp syp vq vss sky130_fd_pr__res_high_po w=0.35 l=120  $ 120 kohm re-bias, 13 kHz with 104 fF
-xrsyn syn vq vss sky130_fd_pr__res_high_po w=0.35 l=120  $ 120 kohm re-bias, 13 kHz with 104 fF
+xrsxp sxp ib vss sky130_fd_pr__res_high_po w=0.35 l=120  $ 120 kohm re-bias, 13 MHz with 104 fF
+xrsxn sxn ib vss sky130_fd_pr__res_high_po w=0.35 l=120  $ 120 kohm re-bias, 13 MHz with 104 fF
+xrsyp syp vq vss sky130_fd_pr__res_high_po w=0.35 l=120  $ 120 kohm re-bias, 13 MHz with 104 fF
+xrsyn syn vq vss sky130_fd_pr__res_high_po w=0.35 l=120  $ 120 kohm re-bias, 13 MHz with 104 fF
 
 * AUTO-ZERO SHORT
 * The x summing nodes sit near 1.1 V, where only a PMOS switch closes at every corner.
@@ -35,10 +35,13 @@ xrqb vq ib vss sky130_fd_pr__res_high_po w=0.35 l=144  $ 145 kohm, 2 uA into ib
 * GILBERT CORE
 * The series gate resistors set the delay of x against y, which moves the Delta null when the
 * LO products carry a phase error. They are set for the Delta null at +-5 degrees.
-xrgp sxp gxp vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 0.6 kohm
-xrgn sxn gxn vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 0.6 kohm
-xrqp syp gyp vss sky130_fd_pr__res_high_po w=0.35 l=0.5  $ 1.6 kohm
-xrqn syn gyn vss sky130_fd_pr__res_high_po w=0.35 l=0.5  $ 1.6 kohm
+xrgp sxp gxp vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 0.4 kohm
+xrgn sxn gxn vss sky130_fd_pr__res_high_po w=1.41 l=0.5  $ 0.4 kohm
+xrqp syp gyp vss sky130_fd_pr__res_high_po w=0.35 l=0.5  $ 1.5 kohm
+xrqn syn gyn vss sky130_fd_pr__res_high_po w=0.35 l=0.5  $ 1.5 kohm
+* The quads run near weak inversion, where their offset current follows the tail current, so
+* the x drive that returns after the auto-zero leaves the stored offset in place. At gm/ID 14
+* the offset fell by about 2% of itself once x was released.
 xmt tail ibd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4.6 x xmbn: 100 uA tail
 xmyp da gxp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 17 at 52 uA: 3.3 uA/um, gate area of two quad devices
 xmyn db gxn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 17 at 52 uA: 3.3 uA/um, gate area of two quad devices
