@@ -2,7 +2,7 @@
 .include $ROOT/benches/weaver_logic.inc
 .param vdd=1.8
 .param leak=0.2 bcm=1.25 lo1hz=380e6 lo2hz=50e6
-.param phase_lsb=0.125 gain_lsb=0.04
+.param phase_lsb=0.05 gain_lsb=0.01
 .csparam phase_lsb={phase_lsb}
 .csparam gain_lsb={gain_lsb}
 

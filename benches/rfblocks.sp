@@ -66,7 +66,7 @@ rif if_p if_n 50k
 xca a node sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcb b node sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xr bias node vss sky130_fd_pr__res_high_po w=0.35 l=100
-xm vss node vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm vss node vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends multiplier_port
 vport port_bias 0 0.95
 xtheta_xp b4_p b1_n port_bias 0 multiplier_port

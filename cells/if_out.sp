@@ -53,19 +53,19 @@ xrdn ib dummy_n vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcneut1a b1_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcneut1b b4_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrneut1 ib neut1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xmneut1 vss neut1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as a multiplier port
+xmneut1 vss neut1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same gate as a multiplier port
 xcneut2a b1_n neut2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcneut2b b4_n neut2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrneut2 ib neut2 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xmneut2 vss neut2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as a multiplier port
+xmneut2 vss neut2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same gate as a multiplier port
 xcneut3a b2_p neut3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcneut3b b3_n neut3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrneut3 ib neut3 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xmneut3 vss neut3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as a multiplier port
+xmneut3 vss neut3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same gate as a multiplier port
 xcneut4a b2_n neut4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcneut4b b3_p neut4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xrneut4 ib neut4 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xmneut4 vss neut4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as a multiplier port
+xmneut4 vss neut4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same gate as a multiplier port
 
 * DUMMY MULTIPLIER PORTS FOR b2 AND b3
 * Each b1 and b4 pin drives two ports that carry only the 330 MHz leak product and one that carries
