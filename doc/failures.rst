@@ -112,22 +112,45 @@ Error path
   az is high.
 - At ff_hot, 8 um latch inputs pulled the floating storage nodes to -0.6 V. The inputs are 4 um and
   300 fF hold the preamplifier outputs.
-- The mismatch bench misses both offset rows by far at ss_cold on the schematic: 1.25 degree of
-  sigma over the 17 samples whose phase null lies within the bench's 4 degrees, and 0.37 dB over all
-  20 (``signoff sim`` of the mismatch bench, 20 samples). The multiplier outputs at auto-zero show
-  why. Their sigma is 77 % (theta) and 81 % (Delta) of the output for one radian or one unit of gain
-  error, where the error-path budget allows 0.2 %. A run of the same deck at ss_cold without
-  mismatch (``python3 -m weaver.run``) gives 0.00003 % and 0.0003 % and codes 32 and 32, the null
-  within half a bench step, so the offset is random, not systematic. The preamplifier, with a gain
-  near 9, has to store that offset, and the StrongARM's own offset is divided only by that gain.
-  Not fixed yet. The raw offset must come down (larger quads, wider load resistors), and the
-  preamplifier needs a gain of 50 or more over a range well above the raw offset.
+- The first mismatch bench missed both offset rows by far at ss_cold on the schematic: 1.25 degree of
+  sigma over the 17 samples whose phase null lay within the bench's 4 degrees, and 0.37 dB over all
+  20. The multiplier outputs at auto-zero showed why. Their sigma was 77 % (theta) and 81 % (Delta)
+  of the output for one radian or one unit of gain error, from 2/0.15 quads and 0.35 um load
+  resistors, and a run without mismatch gave 0.025 degree, so the offset was random. The
+  diode-loaded preamplifier, with a gain near 9, could not store that offset in its range, and the
+  StrongARM's own offset was divided only by 9 (R12). The repair:
+
+  - Quads of 8/0.15 near weak inversion, a 16/0.15 lower pair and 1.41 um wide loads, which bring
+    the raw offset to 30 % and 27 % sigma.
+  - A preamplifier of two resistor-loaded stages, each with output offset storage on 410 fF, with a
+    gain of 53 at tt and 65 at ss_cold, and an NMOS StrongARM with an 8/0.5 input pair.
+
+  With the auto-zero as built, 20 samples then gave 0.095 degree and 0.020 dB sigma at the bench's
+  earlier steps of 0.125 degree and 0.04 dB, every null within one step of mid-scale.
+- The SR latch, driven straight from the NMOS StrongARM, loaded the latch outputs by its state and
+  kept its last decision for plus and minus 3 mV at tt. Matched inverters now sit between the latch
+  and a NOR SR latch.
+- Quads of 4/0.3 under 19 kohm loads went into triode at ss_cold and the theta slope fell to
+  0.9 mV per degree. The loads are 15.7 kohm, which leaves the quads 0.2 V or more.
+- With quads in moderate inversion, the x drive that returns after the auto-zero modulated the quad
+  currents, and their stored offset was wrong by up to 0.4 degree (0.23 degree sigma over four
+  samples). Near weak inversion the offset current follows the tail current and the error fell
+  about eight times.
+- A short-channel second preamplifier stage (16/0.35) gave a total gain of only 23 at tt, because its
+  output resistance was close to its load. It is 20/0.6 with a larger drop.
+- The larger multiplier gates with the old 4 kohm x gate resistors moved the Delta null at +5 degrees
+  to -0.017 dB. 0.4 kohm on x and 1.5 kohm on y balance it again.
+- The 0.15 um quads' lower output resistance raised the multiplier output pole to 9.8 MHz and left
+  68 dB at 100 MHz at tt. Output capacitors of 3.3 pF restore both.
 - The first mismatch bench stepped the bench-made LO2 errors by 0.05 degree and 0.01 dB, and one of
   its first two samples ended the gain search on code 63. With 0.02 dB steps (1.6 degrees and
   0.64 dB of range) the first 20-sample run still ended 6 phase searches and 2 gain searches on their
-  first or last code. The steps are now 0.125 degree and 0.04 dB (4 degrees and 1.28 dB). A search
+  first or last code. The steps became 0.125 degree and 0.04 dB (4 degrees and 1.28 dB). A search
   that ends on its first or last code prints no offset, so the sample counts as not measured instead
-  of giving a clipped figure. Three phase searches still end there.
+  of giving a clipped figure. Three phase searches still ended there.
+- Once the error path was repaired, every gain null of the 20 samples lay within one 0.04 dB step,
+  so the gain sigma read 0.020 dB, the bench's own resolution. The steps are now 0.05 degree and
+  0.01 dB (1.6 degrees and 0.32 dB of range).
 
 Bias and LO2 trim
 -----------------
