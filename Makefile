@@ -10,7 +10,7 @@ RTL := rtl/trim_sar.sv
 SENSE := -Ptrim_cosim.PHASE_KEEP=1 -Ptrim_cosim.GAIN_KEEP=1
 
 .PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep \
-        errpath rfblocks lo2path crossed cpu-record clean
+        errpath rfblocks lo2path review-r6 crossed cpu-record clean
 
 all: build
 
@@ -85,6 +85,11 @@ rfblocks:
 
 lo2path:
 	$(SIGNOFF) sim $(CONFIG) lo2path --corner tt
+
+# RF mixers and IF mixers at 20 samples: I/Q ratio of the leak against the signal, ML2 and ML3 against
+# ML1 and ML4. signoff prints the spread of each figure.
+review-r6:
+	$(SIGNOFF) sim $(CONFIG) review_r6 --corner ss_cold --samples 20 -j 4 --out build/review_r6
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives that the
 # locked corners leave out.
