@@ -48,8 +48,8 @@ rlo2qp lo2qp_source lq_p 1k
 rlo2qn lo2qn_source lq_n 1k
 
 * BLOCKS UNDER TEST
-xrfi vdd_rfi 0 rf lo1i_p lo1i_n ii_p ii_n ib_rfi cal cal_b rf_mixer
-xrfq vdd_rfq 0 rf lo1q_p lo1q_n iq_p iq_n ib_rfq cal cal_b rf_mixer
+xlo1 vdd_rfq 0 lo1i_p lo1i_n lo1q_p lo1q_n di_p di_n dq_p dq_n ib_rfq lo1_limiter
+xrf vdd_rfi 0 rf di_p di_n dq_p dq_n ii_p ii_n iq_p iq_n ib_rfi cal cal_b rf_mixer
 xquad vdd_quad 0 ii_p ii_n iq_p iq_n li_p li_n lq_p lq_n b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n ib_quad if_quad
 xout vdd_out 0 b1_p b1_n b2_p b2_n b3_p b3_n b4_p b4_n if_p if_n ib_out if_out
 
@@ -84,8 +84,8 @@ define deg(x) 180/pi*ph(x)
 
 * OPERATING POINT
 op
-let current_rf_mixer_i_ma = 1e3*i(vsense_rfi)
-let current_rf_mixer_q_ma = 1e3*i(vsense_rfq)
+let current_rf_mixer_ma = 1e3*i(vsense_rfi)
+let current_lo1_limiter_ma = 1e3*i(vsense_rfq)
 let current_if_quad_ma = 1e3*i(vsense_quad)
 let current_if_out_ma = 1e3*i(vsense_out)
 let first_if_cm = v(ii_p)
@@ -94,7 +94,7 @@ let if_cm = v(if_p)
 let ib_rf_v = v(ib_rfi)
 let ib_quad_v = v(ib_quad)
 let ib_out_v = v(ib_out)
-print current_rf_mixer_i_ma current_rf_mixer_q_ma current_if_quad_ma current_if_out_ma
+print current_rf_mixer_ma current_lo1_limiter_ma current_if_quad_ma current_if_out_ma
 print first_if_cm b_cm if_cm ib_rf_v ib_quad_v ib_out_v
 destroy all
 

@@ -5,8 +5,8 @@
 xbias vdd vss cal ib_rfi ib_rfq ib_quad ib_out ib_dacp ib_dacg ib_mth ib_mdl ib_cmp bias
 
 * RF MIXERS
-xrfi vdd vss rf_in lo1_ip lo1_in ii_p ii_n ib_rfi cal cal_b rf_mixer
-xrfq vdd vss rf_in lo1_qp lo1_qn iq_p iq_n ib_rfq cal cal_b rf_mixer
+xlo1 vdd vss lo1_ip lo1_in lo1_qp lo1_qn lo1d_ip lo1d_in lo1d_qp lo1d_qn ib_rfq lo1_limiter
+xrf vdd vss rf_in lo1d_ip lo1d_in lo1d_qp lo1d_qn ii_p ii_n iq_p iq_n ib_rfi cal cal_b rf_mixer
 
 * LO2 TRIM
 xapi vdd vss lo2_ip lo2_in li_p li_n api_ph api_gm allpass
