@@ -41,16 +41,16 @@ xmswqn load_qp swqn common_q vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=2 ad
 * LOADS AND FIRST-IF POLES
 * Hard-switched, the pair leaks a third harmonic near -17 dB. The second pole brings it back near
 * -20 dB, and the first pole is raised to keep the leak near 0.25 V.
-xrload_ip vdd load_ip vss sky130_fd_pr__res_high_po w=5.73 l=5 $ 356 ohm
-xrload_in vdd load_in vss sky130_fd_pr__res_high_po w=5.73 l=5 $ 356 ohm
-xrload_qp vdd load_qp vss sky130_fd_pr__res_high_po w=5.73 l=5 $ 356 ohm
-xrload_qn vdd load_qn vss sky130_fd_pr__res_high_po w=5.73 l=5 $ 356 ohm
+xrload_ip vdd load_ip vss sky130_fd_pr__res_high_po w=11.46 l=11.19 $ 356 ohm, wide for I/Q matching of the pole
+xrload_in vdd load_in vss sky130_fd_pr__res_high_po w=11.46 l=11.19 $ 356 ohm, wide for I/Q matching of the pole
+xrload_qp vdd load_qp vss sky130_fd_pr__res_high_po w=11.46 l=11.19 $ 356 ohm, wide for I/Q matching of the pole
+xrload_qn vdd load_qn vss sky130_fd_pr__res_high_po w=11.46 l=11.19 $ 356 ohm, wide for I/Q matching of the pole
 xcpole_i load_ip load_in sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF across
 xcpole_q load_qp load_qn sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF across
-xrsecond_ip load_ip ii_p vss sky130_fd_pr__res_high_po w=4 l=4.4 $ 0.5 kohm
-xrsecond_in load_in ii_n vss sky130_fd_pr__res_high_po w=4 l=4.4 $ 0.5 kohm
-xrsecond_qp load_qp iq_p vss sky130_fd_pr__res_high_po w=4 l=4.4 $ 0.5 kohm
-xrsecond_qn load_qn iq_n vss sky130_fd_pr__res_high_po w=4 l=4.4 $ 0.5 kohm
+xrsecond_ip load_ip ii_p vss sky130_fd_pr__res_high_po w=10 l=12.77 $ 0.5 kohm
+xrsecond_in load_in ii_n vss sky130_fd_pr__res_high_po w=10 l=12.77 $ 0.5 kohm
+xrsecond_qp load_qp iq_p vss sky130_fd_pr__res_high_po w=10 l=12.77 $ 0.5 kohm
+xrsecond_qn load_qn iq_n vss sky130_fd_pr__res_high_po w=10 l=12.77 $ 0.5 kohm
 xcsecond_i ii_p ii_n sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 0.26 pF across
 xcsecond_q iq_p iq_n sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4 $ 0.26 pF across
 .ends rf_mixer
