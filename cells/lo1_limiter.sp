@@ -4,7 +4,7 @@
 xrtop ib tailbias vss sky130_fd_pr__res_high_po w=0.35 l=14.5 $ 15.5 kohm, inputs 0.31 V above the diode
 xmd tailbias tailbias vss vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.5 nf=1 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ 20 uA at 4.35 uA/um
 * I and Q share the bias nodes. The capacitors and the separate tail gate resistors keep the
-* 2f ripple of one tail off the other, which would otherwise add about 0.4 degree of I/Q error.
+* 2f ripple of one tail off the other, which would otherwise add tenths of a degree of I/Q error.
 xcib ib vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 xctail tailbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
 
