@@ -118,7 +118,9 @@ def output_tones(setup, name, drive, windows, frequency=IF_HZ):
     The static pins reach the code drivers directly, so the codes are present at the operating point
     and only the RF tone's own start settles in the run."""
     table_path = setup.folder / f"{name}.dat"
-    control = (f"set wr_singlescale\nset wr_vecnames\nsave {' '.join(drive.saves)}\n"
+    # At the default reltol the hard-switched LO1 products left 1e-4 V of integration noise at 5 MHz,
+    # near the image output at 50 dB. reltol=1e-4 brings it under 2e-5 V.
+    control = (f"option reltol=1e-4\nset wr_singlescale\nset wr_vecnames\nsave {' '.join(drive.saves)}\n"
                f"tran 0.1n {drive.stop:.6g} 0 0.1n\nwrdata {table_path.name} {' '.join(drive.saves)}")
     run(setup, name, deck(setup, drive, name, control, logic=STATIC))
     table = measure.read_table(table_path, drive.saves)
