@@ -49,7 +49,7 @@ def flip_code(setup, trim, other_code, errors):
 
 def irr_over_codes(setup, trim, codes, other_code, errors, workers):
     other = "gain" if trim == "phase" else "phase"
-    cases = {f"irr_{trim}_{code}": chain.Drive(**{f"{trim}_code": code, f"{other}_code": other_code}, **errors) for code in codes}
+    cases = {f"irr_{trim}_{code}": chain.Drive(**{f"{trim}_code": code, f"{other}_code": other_code}, precise=True, **errors) for code in codes}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         found = dict(zip(cases, pool.map(lambda name: chain.irr_runs(setup, {name: cases[name]})[name], cases)))
     return {code: found[f"irr_{trim}_{code}"] for code in codes}

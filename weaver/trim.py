@@ -30,10 +30,10 @@ def main(argv=None):
     print(f"cal_done_us = {done_at * 1e6:.4f}")
     print(f"search_cpu_s = {cpu_seconds():.1f}")
 
-    cases = {"trimmed": chain.Drive(phase_code=phase, gain_code=gain, **errors), "untrimmed": chain.Drive(**errors)}
+    cases = {"trimmed": chain.Drive(phase_code=phase, gain_code=gain, precise=True, **errors), "untrimmed": chain.Drive(**errors)}
     at_typical = setup.corner == "tt" and abs(setup.vdd - 1.8) < 1e-6
     if at_typical:
-        cases["trimmed_1v62"] = chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, **errors)
+        cases["trimmed_1v62"] = chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, precise=True, **errors)
     progress(f"codes {phase} and {gain}; {3 * len(cases)} IRR runs side by side, at 435 and 325 MHz and with the RF port off")
     found = chain.irr_runs(setup, cases)
     print(f"irr_trimmed_db = {found['trimmed'][0]:.3f}")
