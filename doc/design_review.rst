@@ -91,7 +91,7 @@ its failing case, its severity, the fix and the test or run that covers it here.
        run that landed.
 
 The first transistor chain was read in the same way, and the findings below were checked against its
-own runs. They are not fixed yet, and each stays open until the run named beside it is in place.
+own runs. Each names the run that covers it now, and what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -103,43 +103,57 @@ own runs. They are not fixed yet, and each stays open until the run named beside
      - Fix
      - Covered by
    * - R11 detector null
-     - The search gives codes 41 and 33 and 44.2 dB at tt, where static codes 43 and 35 give 57.5 dB.
-       LO1's amplitude error moves the leak's I/Q phase by -0.32 degree and the signal's by -0.05
-       degree, and the IF mixers and b-node loads add 0.19 degree.
+     - The search gave codes 41 and 33 and 44.2 dB at tt, where static codes 43 and 35 gave 57.5 dB.
+       LO1's amplitude error moved the leak's I/Q phase by -0.32 degree and the signal's by -0.05
+       degree, and the IF mixers and b-node loads took another 0.19 degree.
      - serious
-     - Make the leak carry the signal's I/Q errors: RF mixer switches at a fixed swing, IF mixer
-       lower pairs linear for the leak, matched b-node loads. No code offset in the logic.
-     - Open. Trim bench at every corner (38.9 dB at ss_hot in the run that landed); phase and gain
-       sweeps at tt and ss_hot printing flip code and best-IRR code are not built yet.
+     - A two-stage limiter drives the RF mixer switches at a fixed swing. The IF mixers have linear
+       tails and a halved LO2 drive, b2 and b3 are summed alike, and neutralizing ports cancel the
+       multiplier ports' coupling between partner pins. No code offset in the logic.
+     - ``make rfblocks`` prints the leak's and the signal's I/Q errors at the first IF and the ideal
+       products of the b nodes. The schematic gives 3.007 and 2.990 degrees at the first IF and an
+       ideal reading of 3.004 degrees at tt, 3.008, 2.977 and 3.002 at ss_hot, and gain readings
+       within 0.003 dB of the signal's. ``make trim-sweep`` prints the flip code beside the best-IRR
+       code for both trims at tt and ss_hot. Its one run so far, cut short, gave phase codes 41 and
+       41 at tt, from IRR runs at the default tolerance that are now known to be too noisy, and at
+       ss_hot a flip at 44 with the rejection still rising below code 40. That result stands open.
    * - R12 comparator gain
-     - A preamplifier gain near 9 divides the StrongARM's 10.9 mV offset to 1.2 mV, 0.37 degree.
+     - A preamplifier gain near 9 divided the StrongARM's 10.9 mV offset to 1.2 mV, 0.37 degree.
      - serious
-     - Preamplifier gain of 50 or more in two stored stages, larger latch pair, smaller raw
-       multiplier offset.
-     - Open. The mismatch bench in CI misses both offset rows (``doc/failures.rst``).
+     - Two resistor-loaded preamplifier stages, each with output offset storage, an NMOS StrongARM
+       with an 8/0.5 input pair, multiplier quads of 8/0.15 and 1.41 um wide loads.
+     - The mismatch bench in CI: 0.121 degree and 0.0135 dB sigma over 20 samples at ss_cold
+       (``signoff sim`` of the mismatch bench at the current steps), with raw multiplier offsets of
+       30 % and 27 % of full scale. The preamplifier gain is 53 at tt and 65 at ss_cold but about 40
+       at ss_hot and ff_hot (a block run of the comparator), short of the 50 asked for.
    * - R13 RF mixer bias
-     - Each RF mixer mirrors its own bias, about 6 % sigma of I against Q current.
+     - Each RF mixer mirrored its own bias, about 6 % sigma of I against Q current.
      - serious
-     - One gate-bias node for both gm devices.
-     - Open, with R6.
+     - One diode and one bias path for both gm devices, with a gate resistor each.
+     - ``make review-r6`` (20 samples at ss_cold, leak against signal I/Q ratio) is built and not yet
+       run. rfblocks over 20 samples at ss_cold gave 0.31 % sigma against the plan's 0.3 %.
    * - R14 copies with m
-     - Devices copied with m share one mismatch draw of a single device's size.
+     - Devices copied with m shared one mismatch draw of a single device's size.
      - serious
-     - ``mult=N`` beside every ``m=N`` of a matched device, or separate instances.
-     - Open.
+     - ``mult=N`` beside every ``m=N`` in ``trim_dac`` and ``bias``. The drawn IF mixers are
+       extracted unit by unit, so each unit takes its own draw.
+     - Mismatch runs of the DAC steps for the model are not built yet.
    * - R15 trim range margin
      - Gain trim +0.806 and -0.835 dB at ss_cold, phase +5.54 and -5.39 degrees at ss_hot.
      - moderate
-     - Plus and minus 1.0 dB and 6 degrees at the worst corner.
-     - Open. ``trimrange`` at every corner in CI gives the same figures in the run that landed.
+     - The DAC's fixed part is 150 units instead of 194, so the span is 17 % of the mid-scale current.
+     - ``trimrange`` at every corner in CI (README).
    * - R16 IRR window
-     - The window from 400 to 600 ns catches the IF coupling settling from code 0.
+     - The window from 400 to 600 ns caught the IF coupling settling from code 0.
      - moderate
-     - Codes at the operating point, a later window, or an RF-off run subtracted.
-     - Open.
+     - The IRR runs take the static codes at the operating point, subtract an RF-off run of the same
+       codes, and run the image and RF-off runs at reltol 1e-4.
+     - The trim bench prints IRR over 600 to 800 ns and 800 to 1000 ns. At tt, codes 40 and 32 gave
+       47.2 and 47.2 dB on the extracted block (IRR runs at reltol 1e-4 on the codes of the search).
    * - R17 trim CPU
      - The trim bench took 28.8 CPU-minutes a corner in the first landing.
      - moderate
-     - Within 25 CPU-minutes a corner with the extracted block, IRR runs side by side.
-     - Open for the extracted block. On the schematic the run that landed took 11.1 to 12.1
-       CPU-minutes a corner (README, run time).
+     - IRR runs side by side once the search is done.
+     - Open. With the limiter's fast edges the whole chain needs about twice the time points, and the
+       extracted block four times the IF mixer devices. The search alone took 37 CPU-minutes at tt
+       with the machine loaded (README, run time).
