@@ -13,11 +13,11 @@ the codes and returns them on static pins.
 ```
                       LO1 I/Q 380 MHz                         LO2 I/Q 50 MHz
                             |                                       |
-  rf_in --[off in cal]--+-> rf_mixer I --ii--+               allpass I <--+-- trim_dac phase
-                        |                    |               allpass Q <--+-- trim_dac gain
-                        +-> rf_mixer Q --iq--+                   |   |         ^
-                                             v                   v   v         |
-                                   if_quad: ML1 = I·I  ML2 = I·Q  ML3 = Q·I  ML4 = Q·Q
+                       lo1_limiter                           allpass I <--+-- trim_dac phase
+                            |                                allpass Q <--+-- trim_dac gain
+  rf_in --[off in cal]--> rf_mixer I and Q --ii, iq--+           |   |         ^
+                                                     v           v   v         |
+                        if_coupling, then ml_quad: ML1 = I·I  ML2 = I·Q  ML3 = Q·I  ML4 = Q·Q
                                              |  b1      b2         b3         b4
                   +--------------------------+----------------------------------+
                   |                                                             |
@@ -27,6 +27,28 @@ the codes and returns them on static pins.
   err_mult Delta (b4 - b1)(b4 + b1) -> err_lpf --+-> comparator -> trim_sar ----+
                                                     (auto-zero)    (phase, then gain)
 ```
+
+The LO1 limiter drives the RF mixer switches at a fixed swing, so that the leak carries the signal's
+I/Q errors and LO1's amplitude error does not move the leak's phase. Both RF mixers take their gate
+bias from one node.
+
+## Layout
+
+ML1 to ML4 are drawn as one common-centroid block (`ml_quad`) by `layout/ml_quad.tcl`, a Magic script
+that reads the device sizes from `cells/ml_quad.sp` and places each device's fingers in mirrored
+order along its row, with two dummies at each end. Every metal3 track runs the whole width of its
+channel with a vss track on either side, and each mixer's two pins take mirrored places in every
+channel and among the metal4 columns. The coupling capacitors and bias resistors stay in the
+schematic leaf `if_coupling`. `make layout` writes `build/layout/ml_quad.gds`, and `make picture`
+writes the figure below.
+
+![ML1 to ML4](doc/ml_quad.png)
+
+The configuration `signoff/ml_quad.toml` (kind analog) holds the block to Magic's and the kit's
+KLayout DRC, netgen LVS and capacitance extraction, with one row on the block alone: the phase spread
+of ML1 to ML4 from a 55 MHz first IF to 5 MHz with equal inputs, at most 0.1 degree. The extraction
+gives 0.035 degree at tt (0.21 degree at 330 and 430 MHz, 0.018 dB of gain spread), where the
+schematic gives zero. Every bench of `signoff/weaver.toml` simulates the extracted block.
 
 ## Results
 
@@ -93,7 +115,8 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 in `signoff/pending`, which CI prints.
 
 The runs also need ngspice 45 with its Icarus co-simulation library (ivlng), Icarus Verilog, the sky130A
-kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy. `scripts/setup` takes what is missing from
+kit under `$PDK_ROOT`, Magic and netgen (the layout and its checks), KLayout (the kit's DRC deck and
+the layout figure), GNU make and Python 3 with NumPy. `scripts/setup` takes what is missing from
 Debian and PyPI.
 
 ## Commands
@@ -105,19 +128,28 @@ On a fresh machine each of these two commands does all the set-up it needs:
 | `make trim` | The search on the whole chain at tt: codes found, then IRR measured from them and at mid-scale (15 minutes, one core) |
 | `make test` | The measurement tests, the logic test, then `signoff run` on each configuration in `signoff/`, the open items and the CPU record (13 minutes on 8 cores) |
 
-More runs are in the Makefile: `make trim-minus3` (the LO1 phase error at -3 degrees),
-`make phase-sweep` (comparator flip code beside the code of best 325 MHz rejection), `make errpath`,
-`make rfblocks`, `make lo2path` (block benches at tt), `make gmid` (gm/ID tables of the kit's
-devices into `build/gmid/`) and `make cpu-record` (CPU time of each bench of the last signoff run).
+More runs are in the Makefile:
+
+| Command | What it does |
+|---|---|
+| `make trim-minus3` | The trim bench at ss_hot with the LO1 phase error at -3 degrees |
+| `make trim-sweep` | At tt and ss_hot, the comparator's flip code beside the best-IRR code, phase trim then gain trim |
+| `make review-r6` | RF and IF mixers over 20 samples at ss_cold: leak against signal I/Q ratio, ML2 and ML3 against ML1 and ML4 |
+| `make crossed` | Each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (`benches/crossed.toml`) |
+| `make errpath`, `make rfblocks`, `make lo2path` | Block benches at tt |
+| `make layout`, `make picture` | The GDS of ML1 to ML4 and its figure |
+| `make gmid` | gm/ID tables of the kit's devices into `build/gmid/` |
+| `make cpu-record` | CPU time of each bench of the last signoff run |
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block; `weaver_core.sp` joins them with the wire loads and the standard-cell drivers |
+| `layout/` | The layout script of ML1 to ML4 and the script of its figure |
 | `rtl/` | The trim search in SystemVerilog |
 | `benches/` | ngspice testbenches, the d_cosim wrapper of the search and the bench includes |
 | `weaver/` | Python: trim and sweep commands, the measurements, the gm/ID sweep, the CPU record |
-| `signoff/` | The configuration, the locked limits and the open items |
+| `signoff/` | The configurations, the locked limits and the open items |
 | `tests/` | Measurement and logic tests, planted faults |
-| `doc/` | Design review and design failures |
+| `doc/` | Design review, design failures and the layout figure |
