@@ -63,6 +63,25 @@ class RejectionTest(unittest.TestCase):
                 measure.irr_db(wanted, image)
 
 
+class RejectionLessOffTest(unittest.TestCase):
+    def test_drift_is_taken_from_both_runs(self):
+        drift = 2e-5 * (0.6 - 0.8j)
+        self.assertAlmostEqual(measure.irr_less_off(0.04 + drift, 0.0004j + drift, drift), 40.0, places=9)
+
+    def test_drift_left_in_would_read_otherwise(self):
+        drift = 2e-4
+        self.assertGreater(abs(measure.irr_db(0.04 + drift, 0.0004 + drift) - 40.0), 3.0)
+
+    def test_order_gives_sign(self):
+        self.assertAlmostEqual(measure.irr_less_off(0.0004 + 1e-5, 0.04 + 1e-5, 1e-5), -40.0, places=9)
+
+    def test_missing_or_broken_input_fails(self):
+        for wanted, image, off in ((0.04, 0.0004, None), (0.04, 0.0004, float("nan")), (None, 0.0004, 0.0), (0.04, "x", 0.0),
+                                   (0.04, 1e-5, 1e-5)):
+            with self.assertRaises(MeasureError):
+                measure.irr_less_off(wanted, image, off)
+
+
 class SettlingTest(unittest.TestCase):
     def setUp(self):
         self.time = np.linspace(0, 20e-6, 20001)

@@ -145,7 +145,7 @@ def irr_runs(setup, cases):
         futures = {(name, tone_name): pool.submit(output_tones, setup, f"{name}_{tone_name}", drive, (WINDOW, NEXT_WINDOW))
                    for name, tone_name, drive in runs}
         found = {key: future.result() for key, future in futures.items()}
-    return {name: tuple(measure.irr_db(wanted - off, image - off)
+    return {name: tuple(measure.irr_less_off(wanted, image, off)
                         for wanted, image, off in zip(found[name, "wanted"], found[name, "image"], found[name, "off"]))
             for name in cases}
 

@@ -62,6 +62,16 @@ def irr_db(wanted, image):
     return 20 * math.log10(abs(wanted) / abs(image))
 
 
+def irr_less_off(wanted, image, off):
+    """Image rejection after the RF-off output of the same codes is taken from both tone runs."""
+    if not (isinstance(off, (int, float, complex, np.number)) and math.isfinite(abs(off))):
+        raise MeasureError(f"the RF-off amplitude {off!r} is not a finite number")
+    for name, amplitude in (("wanted", wanted), ("image", image)):
+        if not (isinstance(amplitude, (int, float, complex, np.number)) and math.isfinite(abs(amplitude))):
+            raise MeasureError(f"the {name} amplitude {amplitude!r} is not a finite number")
+    return irr_db(wanted - off, image - off)
+
+
 def settling_time(time, value, start, share=0.02):
     """Time from start until value stays within share of its final value (the last sample)."""
     time, value = np.asarray(time, float), np.asarray(value, float)
