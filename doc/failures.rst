@@ -27,6 +27,17 @@ Search logic
   the drift of the coupling networks as the LO drives start at time zero. Each IRR run now has an
   RF-off partner whose output is subtracted, and windows from 600 ns on then agree within 0.3 dB
   (50.1 to 50.7 dB).
+- With the LO1 limiter in the chain, the RF-off runs at the default reltol held 4e-5 to 2.6e-4 V at
+  5 MHz, with a phase that changed from window to window, and IRR over phase codes at tt jumped by
+  up to 6 dB between neighbours. The same run at reltol 1e-4 held 1.2e-5 to 1.8e-5 V, so the noise
+  was the integration's, from the hard-switched LO1 products. The image and RF-off runs of a trimmed
+  case now run at reltol 1e-4, which takes about three times the CPU time, and at tt codes 40 and 32
+  then gave 47.4, 47.2 and 47.2 dB over three windows from 400 ns.
+- The limiter's edges nearly doubled the time points of the whole chain (11,000 for 600 ns against
+  about 6,000 before), and the extracted IF mixers hold four times the devices of the schematic, so
+  the search took 37 CPU-minutes at tt with the machine loaded, against 10 to 12 before. Output
+  capacitors on the limiter cut the time points only by a fifth and moved the leak against the
+  signal by 0.04 degree, so they were not kept.
 
 RF mixer
 --------
