@@ -116,7 +116,10 @@ own runs. Each names the run that covers it now, and what is still open.
        within 0.003 dB of the signal's. ``make trim-sweep`` prints the flip code beside the best-IRR
        code for both trims at tt and ss_hot. Its one run so far, cut short, gave phase codes 41 and
        41 at tt, from IRR runs at the default tolerance that are now known to be too noisy, and at
-       ss_hot a flip at 44 with the rejection still rising below code 40. That result stands open.
+       ss_hot a flip at 44 with the rejection still rising below code 40 (detector voltages without
+       the auto-zero, at gain code 32). That comparison stands open. The trim bench in CI (commit
+       13a1916, extracted ML1 to ML4) gave 47.2 dB at tt, 50.1 at ss_cold, 48.4 at ss_hot and 70.2
+       at ff_hot.
    * - R12 comparator gain
      - A preamplifier gain near 9 divided the StrongARM's 10.9 mV offset to 1.2 mV, 0.37 degree.
      - serious
@@ -148,12 +151,14 @@ own runs. Each names the run that covers it now, and what is still open.
      - moderate
      - The IRR runs take the static codes at the operating point, subtract an RF-off run of the same
        codes, and run the image and RF-off runs at reltol 1e-4.
-     - The trim bench prints IRR over 600 to 800 ns and 800 to 1000 ns. At tt, codes 40 and 32 gave
-       47.2 and 47.2 dB on the extracted block (IRR runs at reltol 1e-4 on the codes of the search).
+     - The trim bench prints IRR over 600 to 800 ns and 800 to 1000 ns. In CI (commit 13a1916) they
+       agree within 0.5 dB at tt (47.18 and 47.21 dB) and ss_cold (50.09 and 50.58), but not at ss_hot
+       (48.43 and 46.79), which stays open.
    * - R17 trim CPU
      - The trim bench took 28.8 CPU-minutes a corner in the first landing.
      - moderate
      - IRR runs side by side once the search is done.
-     - Open. With the limiter's fast edges the whole chain needs about twice the time points, and the
-       extracted block four times the IF mixer devices. The search alone took 37 CPU-minutes at tt
-       with the machine loaded (README, run time).
+     - Open. With the limiter's fast edges the whole chain needs about twice the time points, the
+       extracted block holds four times the IF mixer devices, and the trimmed image and RF-off runs
+       need reltol 1e-4. In CI (commit 13a1916) the search took 33 to 43 CPU-minutes and the bench
+       60 to 87 CPU-minutes a corner, and the whole CI 61 minutes (README, run time).
