@@ -94,7 +94,7 @@ review-r6:
 # Each block's shortest bench at the crossings of process, supply, temperature and passives that the
 # locked corners leave out.
 crossed: rtl
-	$(SIGNOFF) sim benches/crossed.toml rfblocks lo2path errpath startup --corner $(CROSSED) --out build/crossed
+	$(SIGNOFF) sim benches/crossed.toml rfblocks lo2path errpath startup conversion --corner $(CROSSED) --out build/crossed
 
 clean:
 	rm -rf build spec
