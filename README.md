@@ -117,8 +117,9 @@ and 85 C, ff at 1.62 V and -20 C, ss at 1.62 V and 85 C with low R and C, and ff
 85 C with high R and C. Its run on commit 13a1916 found no block that stopped working. Conversion
 gain was lowest at ff, 1.62 V, 85 C with 6.41 dB and at ss, 85 C with low R and C with 6.90 dB,
 against 6 dB. At every crossing the leak reached the first IF within 0.03 degree and 0.003 dB of the
-signal's I/Q errors (rfblocks), the bias started within 0.96 us, the comparator decided every test
-step correctly (errpath), and the phase trim covered at least 8 degrees either way (lo2path). The
+signal's I/Q errors (rfblocks), the bias started within 0.96 us, the comparator gave the same answers to
+its test steps as at tt (errpath), and the LO2 phase trim covered at least 7.9 degrees either way
+(lo2path). The
 IF mixers' LO2 slopes for the leak and the signal differ most at ss, 1.98 V, -20 C (0.878 against
 0.970).
 
