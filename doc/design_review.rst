@@ -133,8 +133,10 @@ own runs. Each names the run that covers it now, and what is still open.
      - Each RF mixer mirrored its own bias, about 6 % sigma of I against Q current.
      - serious
      - One diode and one bias path for both gm devices, with a gate resistor each.
-     - ``make review-r6`` (20 samples at ss_cold, leak against signal I/Q ratio) is built and not yet
-       run. rfblocks over 20 samples at ss_cold gave 0.31 % sigma against the plan's 0.3 %.
+     - ``make review-r6``, 20 samples at ss_cold with ML1 to ML4 extracted: 0.321 % sigma of the
+       leak's I/Q ratio against the signal's and 0.173 degree of their phase, against the plan's
+       0.3 %, so it stays open in ``signoff/pending``. The same run gives ML2 and ML3 against ML1 and
+       ML4 (alpha_c) with 0.030 dB and 0.029 degree of sigma.
    * - R14 copies with m
      - Devices copied with m shared one mismatch draw of a single device's size.
      - serious
