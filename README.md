@@ -114,7 +114,8 @@ block's phase-spread row at every corner, and its planted layout fault.
 Outside CI, `make crossed` runs each block's shortest bench and the conversion bench, on the
 schematic, at the crossings that the locked corners leave out: ss at 1.98 V and -20 C, ff at 1.62 V
 and 85 C, ff at 1.62 V and -20 C, ss at 1.62 V and 85 C with low R and C, and ff at 1.98 V and
-85 C with high R and C. Its run on commit 13a1916 found no block that stopped working. Conversion
+85 C with high R and C. Its run, made by hand on the circuits of commit 13a1916, found no block
+that stopped working. Conversion
 gain was lowest at ff, 1.62 V, 85 C with 6.41 dB and at ss, 85 C with low R and C with 6.90 dB,
 against 6 dB. At every crossing the leak reached the first IF within 0.03 degree and 0.003 dB of the
 signal's I/Q errors (rfblocks), the bias started within 0.96 us, the comparator gave the same answers to
