@@ -21,9 +21,9 @@ its failing case, its severity, the fix and the test or run that covers it here.
      - serious
      - Both quadrature LOs lag their I phase, b1 = I1·I2, b2 = I1·Q2, b3 = Q1·I2, b4 = Q1·Q2, and the
        output b4 - b1 is ML4 plus ML1 crossed.
-     - ``make trim`` and ``make trim-minus3`` (trim bench at tt with the LO1 phase error at +3 and
-       -3 degrees); ``make phase-sweep`` prints the comparator's flip code beside the code of best
-       325 MHz rejection.
+     - ``make trim`` (trim bench at tt with the LO1 phase error at +3 degrees) and
+       ``make trim-minus3`` (at ss_hot with -3 degrees); ``make trim-sweep`` prints the comparator's
+       flip code beside the code of best 325 MHz rejection for both trims.
    * - R2 timing
      - Trial and strobe on one edge: the flip-flop takes the previous decision, and a target of 18
        trims to 32 or 15 (31 dB).
@@ -60,7 +60,9 @@ its failing case, its severity, the fix and the test or run that covers it here.
        leaving (1/2)(gm/I)·dVth of gain error.
      - serious
      - RF mixer at low gm/ID with degeneration; the model draws RF mixer mismatch per sample.
-     - Open: the 20-sample ss_cold run of both RF mixers with if_quad is not built yet.
+     - ``make review-r6``: 0.321 % sigma of the leak's I/Q ratio against the signal's over 20
+       samples at ss_cold, against the plan's 0.3 % (see R13). The model does not draw RF mixer
+       mismatch yet.
    * - R7 hard switching
      - Hard switching passes only 0.01 to 0.07 dB of the 0.5 dB LO1 error, so a model fed the
        source errors misses by 3.4 dB.
@@ -72,7 +74,7 @@ its failing case, its severity, the fix and the test or run that covers it here.
        the null by 1.09 degree with no poles.
      - serious
      - The first-IF pole keeps the third-harmonic weight under 0.02.
-     - ``make rfblocks`` prints the third harmonic at the first IF; ``make phase-sweep`` compares
+     - ``make rfblocks`` prints the third harmonic at the first IF; ``make trim-sweep`` compares
        the flip code with the code of best rejection.
    * - R9 port skew
      - After the phase pass the 430 MHz part of b4 + b1 holds A·sin(theta1) in quadrature, so a
