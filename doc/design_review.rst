@@ -23,7 +23,9 @@ its failing case, its severity, the fix and the test or run that covers it here.
        output b4 - b1 is ML4 plus ML1 crossed.
      - ``make trim`` (trim bench at tt with the LO1 phase error at +3 degrees) and
        ``make trim-minus3`` (at ss_hot with -3 degrees); ``make trim-sweep`` prints the comparator's
-       flip code beside the code of best 325 MHz rejection for both trims.
+       flip code beside the code of best 325 MHz rejection for both trims. With ML1 to ML4
+       extracted, the search at ss_hot gave phase code 42 at +3 degrees (CI, commit 13a1916) and 20
+       at -3 degrees (``make trim-minus3``), either side of mid-scale by the same 10 to 11 codes.
    * - R2 timing
      - Trial and strobe on one edge: the flip-flop takes the previous decision, and a target of 18
        trims to 32 or 15 (31 dB).
