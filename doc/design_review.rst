@@ -26,6 +26,7 @@ its failing case, its severity, the fix and the test or run that covers it here.
        flip code beside the code of best 325 MHz rejection for both trims. With ML1 to ML4
        extracted, the search at ss_hot gave phase code 42 at +3 degrees (CI, commit 13a1916) and 20
        at -3 degrees (``make trim-minus3``), either side of mid-scale by the same 10 to 11 codes.
+       At -3 degrees the IRR was 42.4 dB (43.97 over the next window), against 48.4 at +3 degrees.
    * - R2 timing
      - Trial and strobe on one edge: the flip-flop takes the previous decision, and a target of 18
        trims to 32 or 15 (31 dB).
