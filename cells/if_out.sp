@@ -50,20 +50,20 @@ xrdn ib dummy_n vss sky130_fd_pr__res_high_po w=0.35 l=200
 * which leaves one net port of coupling to its partner (b1 to b4, b2 to b3) and pulls the I/Q errors
 * at the b nodes away from those of the mixer currents. One more port to the partner pin of the
 * other sign cancels that coupling.
-xcneut1a b1_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcneut1b b4_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcneut1a b1_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
+xcneut1b b4_p neut1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
 xrneut1 ib neut1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xmneut1 vss neut1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same gate as a multiplier port
-xcneut2a b1_n neut2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcneut2b b4_n neut2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcneut2a b1_n neut2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
+xcneut2b b4_n neut2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
 xrneut2 ib neut2 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xmneut2 vss neut2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same gate as a multiplier port
-xcneut3a b2_p neut3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcneut3b b3_n neut3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcneut3a b2_p neut3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
+xcneut3b b3_n neut3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
 xrneut3 ib neut3 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xmneut3 vss neut3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same gate as a multiplier port
-xcneut4a b2_n neut4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcneut4b b3_p neut4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcneut4a b2_n neut4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
+xcneut4b b3_p neut4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
 xrneut4 ib neut4 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xmneut4 vss neut4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same gate as a multiplier port
 
@@ -71,20 +71,20 @@ xmneut4 vss neut4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.
 * Each b1 and b4 pin drives two ports that carry only the 330 MHz leak product and one that carries
 * only the 430 MHz product. The theta y-port already gives b2 and b3 the 430 MHz one, so these copies
 * pair b2 with b3 of the same sign, where only the 330 MHz product remains.
-xcport1a b2_p port1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcport1b b3_p port1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcport1a b2_p port1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
+xcport1b b3_p port1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
 xrport1 ib port1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xmport1 vss port1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input gate of the port, 16 x 0.15 um
-xcport2a b2_p port2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcport2b b3_p port2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcport2a b2_p port2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
+xcport2b b3_p port2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
 xrport2 ib port2 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xmport2 vss port2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input gate of the port, 16 x 0.15 um
-xcport3a b2_n port3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcport3b b3_n port3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcport3a b2_n port3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
+xcport3b b3_n port3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
 xrport3 ib port3 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xmport3 vss port3 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input gate of the port, 16 x 0.15 um
-xcport4a b2_n port4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcport4b b3_n port4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcport4a b2_n port4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
+xcport4b b3_n port4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 52 fF, as the multiplier port network
 xrport4 ib port4 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xmport4 vss port4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ input gate of the port, 16 x 0.15 um
 .ends if_out

@@ -47,7 +47,7 @@ writes the figure below.
 The configuration `signoff/ml_quad.toml` (kind analog) holds the block to Magic's and the kit's
 KLayout DRC, netgen LVS and capacitance extraction, with one row on the block alone: the phase spread
 of ML1 to ML4 from a 55 MHz first IF to 5 MHz with equal inputs, at most 0.1 degree. The extraction
-gives 0.035 degree at tt (0.21 degree at 330 and 430 MHz, 0.018 dB of gain spread), where the
+gives 0.035 degree at tt (`signoff sim signoff/ml_quad.toml ml_quad --corner tt` on the circuits of commit 13a1916) (0.21 degree at 330 and 430 MHz, 0.018 dB of gain spread), where the
 schematic gives zero. Every bench of `signoff/weaver.toml` simulates the extracted block.
 
 ## Results
