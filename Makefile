@@ -30,13 +30,21 @@ build/rtl/tb_trim_sar.vvp: $(RTL) tests/rtl/tb_trim_sar.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s tb_trim_sar -o $@ $^
 
-layout: build/layout/ml_quad.gds
+layout: build/layout/ml_quad.gds build/extracted/ml_quad_merged.spice
 
 # Magic keeps going after a Tcl error in batch mode, so the GDS is removed first and must reappear.
 build/layout/ml_quad.gds: layout/ml_quad.tcl cells/ml_quad.sp
 	rm -f $@
 	$(MAGIC) layout/ml_quad.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@test -s $@ || (tail -20 build/layout.log; echo "the layout script wrote no $@"; exit 1)
+
+# The benches simulate one instance for each device's fingers, which cuts the block's device count from
+# 172 to 44 and the whole chain's time by a fifth. signoff matches this netlist against the schematic.
+build/extracted/ml_quad_merged.spice: build/layout/ml_quad.gds layout/extract.tcl weaver/fingers.py
+	rm -f build/extracted/ml_quad_magic.spice
+	$(MAGIC) layout/extract.tcl </dev/null >build/extract.log 2>&1 || (tail -20 build/extract.log; exit 1)
+	@test -s build/extracted/ml_quad_magic.spice || (tail -20 build/extract.log; echo "the extraction wrote no netlist"; exit 1)
+	$(PYTHON) -m weaver.fingers build/extracted/ml_quad_magic.spice $@
 
 picture: doc/ml_quad.png
 

@@ -145,8 +145,9 @@ own runs. Each names the run that covers it now, and what is still open.
    * - R14 copies with m
      - Devices copied with m shared one mismatch draw of a single device's size.
      - serious
-     - ``mult=N`` beside every ``m=N`` in ``trim_dac`` and ``bias``. The drawn IF mixers are
-       extracted unit by unit, so each unit takes its own draw.
+     - ``mult=N`` beside every ``m=N`` in ``trim_dac`` and ``bias``. In the extracted IF mixers
+       each transistor's fingers are merged with ``m=N mult=N`` (one draw of N fingers' area),
+       and each resistor unit keeps its own draw.
      - Mismatch runs of the DAC steps for the model are not built yet.
    * - R15 trim range margin
      - Gain trim +0.806 and -0.835 dB at ss_cold, phase +5.54 and -5.39 degrees at ss_hot.

@@ -33,6 +33,13 @@ Search logic
   was the integration's, from the hard-switched LO1 products. The image and RF-off runs of a trimmed
   case now run at reltol 1e-4, which takes about three times the CPU time, and at tt codes 40 and 32
   then gave 47.4, 47.2 and 47.2 dB over three windows from 400 ns.
+- reltol 1e-4 made adjacent windows agree, but not the answer. At codes 40 and 32 at tt, with ML1 to
+  ML4 extracted, the image output read 1.65e-4 V at reltol 1e-4 with steps of up to 0.1 ns,
+  9.2e-5 V with steps of at most 20 ps and 9.1e-5 V with 10 ps. When the step is left to grow, the I
+  and Q paths take different integration errors from the 380 MHz products, and the image reads 5 dB
+  high. The image and RF-off runs of a trimmed case now take steps of at most 20 ps at the default
+  reltol, which costs about 2.5 times the CPU time of a default run (reltol 1e-4 cost 3.5 times). The
+  wanted output moves by 0.14 % between the two steps, so its runs keep the default.
 - The limiter's edges nearly doubled the time points of the whole chain (11,000 for 600 ns against
   about 6,000 before), and the extracted IF mixers hold four times the devices of the schematic, so
   the search took 37 CPU-minutes at tt with the machine loaded, against 10 to 12 before. Output
@@ -97,6 +104,15 @@ ML1 to ML4 layout
   side, and each mixer's two pins take mirrored places in every channel. The spread fell to
   0.15 degree, and with the larger devices of the final mixers it is 0.21 degree at 330 and 430 MHz
   and 0.035 degree at 5 MHz (``signoff sim signoff/ml_quad.toml ml_quad --corner tt``, extracted).
+- The extracted block simulated every finger as its own transistor, 172 devices against 44 in the
+  schematic, which made it the largest block of the whole chain. The benches now take Magic's
+  extraction with the parallel fingers of each transistor merged into one instance with m and mult
+  (``weaver.fingers``). The first merge also joined the resistor units, and the phase spread of
+  ML1 to ML4 rose from 0.027 to 0.10 degree at tt: ngspice dropped m on the kit's width-named
+  resistor wrapper (``sky130_fd_pr__res_high_po_1p41``) in a deck where no plain ``res_high_po``
+  instance stood before it, and simulated one unit. The resistors now stay unit by unit. The merged
+  netlist gives 0.022 to 0.037 degree over the four corners (``signoff run signoff/ml_quad.toml``)
+  in a third of the CPU time.
 - ngspice's compose read a minus sign between two values as a subtraction, so a spread taken over
   negative phases came out as zero. The benches now fill such vectors element by element.
 

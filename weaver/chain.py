@@ -60,7 +60,7 @@ class Drive:
     cal_at: float = None  # cal_en rise, or None to stay in normal mode
     logic_lag: float = 0.0  # the logic sees cal_en this much later
     vdd: float = None
-    precise: bool = False  # reltol 1e-4, for the small image output and its RF-off partner
+    precise: bool = False  # steps of 20 ps at most, for the small image output and its RF-off partner
     stop: float = NEXT_WINDOW[1]
     saves: list = field(default_factory=lambda: ["v(if_p)", "v(if_n)", "v(rf_in)"])
 
@@ -119,11 +119,12 @@ def output_tones(setup, name, drive, windows, frequency=IF_HZ):
     The static pins reach the code drivers directly, so the codes are present at the operating point
     and only the RF tone's own start settles in the run."""
     table_path = setup.folder / f"{name}.dat"
-    # At the default reltol the hard-switched LO1 products leave 1e-4 V of integration noise at 5 MHz,
-    # near the image output at 50 dB. reltol=1e-4 brings it under 2e-5 V at three times the CPU time.
-    tolerance = "option reltol=1e-4\n" if drive.precise else ""
-    control = (f"{tolerance}set wr_singlescale\nset wr_vecnames\nsave {' '.join(drive.saves)}\n"
-               f"tran 0.1n {drive.stop:.6g} 0 0.1n\nwrdata {table_path.name} {' '.join(drive.saves)}")
+    # The image output of a trimmed chain lies near 1e-4 V. With steps of up to 0.1 ns the I and Q
+    # paths take different integration errors from the 380 MHz products, and the image read 5 dB high
+    # at tt, at reltol 1e-4 too. Steps of 20 ps at most give the image of 10 ps steps within 1 %.
+    step = "20p" if drive.precise else "0.1n"
+    control = (f"set wr_singlescale\nset wr_vecnames\nsave {' '.join(drive.saves)}\n"
+               f"tran {step} {drive.stop:.6g} 0 {step}\nwrdata {table_path.name} {' '.join(drive.saves)}")
     run(setup, name, deck(setup, drive, name, control, logic=STATIC))
     table = measure.read_table(table_path, drive.saves)
     difference = table["v(if_p)"] - table["v(if_n)"]
@@ -137,8 +138,8 @@ def irr_runs(setup, cases):
     over microseconds. An RF-off run of the same codes holds exactly that drift, so its output is
     subtracted from the 435 and 325 MHz runs before their ratio is taken."""
     tones = (("wanted", WANTED_HZ), ("image", IMAGE_HZ), ("off", 0.0))
-    # The wanted output is 40 dB or more above the integration noise, so only the image and RF-off
-    # runs of a precise case take the tighter tolerance.
+    # The wanted output is 40 dB or more above the integration error, so only the image and RF-off
+    # runs of a precise case take the shorter steps.
     runs = [(name, tone_name, Drive(**{**drive.__dict__, "rf_hz": frequency, "precise": drive.precise and tone_name != "wanted"}))
             for name, drive in cases.items() for tone_name, frequency in tones]
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
