@@ -136,18 +136,22 @@ def irr_runs(setup, cases):
 
     The LO drives start at time zero and shift the DC levels of the coupling networks, which settle
     over microseconds. An RF-off run of the same codes holds exactly that drift, so its output is
-    subtracted from the 435 and 325 MHz runs before their ratio is taken."""
-    tones = (("wanted", WANTED_HZ), ("image", IMAGE_HZ), ("off", 0.0))
+    subtracted from the 435 and 325 MHz runs of a precise case before their ratio is taken. A case
+    that is not precise (the image near 30 dB down) takes no RF-off run, because that drift is 1e-5 V
+    against an image of 1e-3 V, and an RF-off run at 0.1 ns steps holds more integration error than
+    drift."""
+    tones = {"wanted": WANTED_HZ, "image": IMAGE_HZ, "off": 0.0}
     # The wanted output is 40 dB or more above the integration error, so only the image and RF-off
     # runs of a precise case take the shorter steps.
     runs = [(name, tone_name, Drive(**{**drive.__dict__, "rf_hz": frequency, "precise": drive.precise and tone_name != "wanted"}))
-            for name, drive in cases.items() for tone_name, frequency in tones]
+            for name, drive in cases.items() for tone_name, frequency in tones.items() if drive.precise or tone_name != "off"]
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {(name, tone_name): pool.submit(output_tones, setup, f"{name}_{tone_name}", drive, (WINDOW, NEXT_WINDOW))
                    for name, tone_name, drive in runs}
         found = {key: future.result() for key, future in futures.items()}
+    none = (0.0, 0.0)
     return {name: tuple(measure.irr_less_off(wanted, image, off)
-                        for wanted, image, off in zip(found[name, "wanted"], found[name, "image"], found[name, "off"]))
+                        for wanted, image, off in zip(found[name, "wanted"], found[name, "image"], found.get((name, "off"), none)))
             for name in cases}
 
 

@@ -23,7 +23,7 @@ def main(argv=None):
     setup = chain.Setup.from_environment(options.name)
     errors = {"lo1_phase_deg": options.lo1_phase, "lo1_gain_db": options.lo1_gain}
 
-    progress(f"search on the whole chain at {setup.corner}, in {setup.folder} (30 to 40 CPU-minutes)")
+    progress(f"search on the whole chain at {setup.corner}, in {setup.folder} (35 to 55 CPU-minutes)")
     phase, gain, done_at = chain.search(setup, "search", chain.Drive(cal_at=0.3e-6, **errors))
     print(f"trim_phase_code = {phase}")
     print(f"trim_gain_code = {gain}")
@@ -34,7 +34,8 @@ def main(argv=None):
     at_typical = setup.corner == "tt" and abs(setup.vdd - 1.8) < 1e-6
     if at_typical:
         cases["trimmed_1v62"] = chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, precise=True, **errors)
-    progress(f"codes {phase} and {gain}; {3 * len(cases)} IRR runs side by side, at 435 and 325 MHz and with the RF port off")
+    runs = sum(3 if case.precise else 2 for case in cases.values())
+    progress(f"codes {phase} and {gain}; {runs} IRR runs side by side, at 435 and 325 MHz and, for trimmed codes, with the RF port off")
     found = chain.irr_runs(setup, cases)
     print(f"irr_trimmed_db = {found['trimmed'][0]:.3f}")
     print(f"irr_trimmed_next_db = {found['trimmed'][1]:.3f}")

@@ -46,9 +46,12 @@ writes the figure below.
 
 The configuration `signoff/ml_quad.toml` (kind analog) holds the block to Magic's and the kit's
 KLayout DRC, netgen LVS and capacitance extraction, with one row on the block alone: the phase spread
-of ML1 to ML4 from a 55 MHz first IF to 5 MHz with equal inputs, at most 0.1 degree. The extraction
-gives 0.035 degree at tt (`signoff sim signoff/ml_quad.toml ml_quad --corner tt` on the circuits of commit 13a1916) (0.21 degree at 330 and 430 MHz, 0.018 dB of gain spread), where the
-schematic gives zero. Every bench of `signoff/weaver.toml` simulates the extracted block.
+of ML1 to ML4 from a 55 MHz first IF to 5 MHz with equal inputs, at most 0.1 degree. The benches take
+Magic's extraction (`layout/extract.tcl`) with each transistor's parallel fingers merged into one
+instance with `m` and `mult` (`weaver.fingers`), so the block simulates 56 devices instead of 172;
+signoff matches that netlist against the schematic. It gives 0.022 to 0.037 degree over the four
+corners (`signoff run signoff/ml_quad.toml` on commit c04608a), where the schematic gives zero.
+Every bench of `signoff/weaver.toml` simulates the extracted block.
 
 ## Results
 
@@ -186,10 +189,10 @@ More runs are in the Makefile:
 | Path | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit a block; `weaver_core.sp` joins them with the wire loads and the standard-cell drivers |
-| `layout/` | The layout script of ML1 to ML4 and the script of its figure |
+| `layout/` | The layout and extraction scripts of ML1 to ML4 and the script of its figure |
 | `rtl/` | The trim search in SystemVerilog |
 | `benches/` | ngspice testbenches, the d_cosim wrapper of the search and the bench includes |
-| `weaver/` | Python: trim and sweep commands, the measurements, the gm/ID sweep, the CPU record |
+| `weaver/` | Python: trim and sweep commands, the measurements, the finger merge of the extraction, the gm/ID sweep, the CPU record |
 | `signoff/` | The configurations, the locked limits and the open items |
 | `tests/` | Measurement and logic tests, planted faults |
 | `doc/` | Design review, design failures and the layout figure |
