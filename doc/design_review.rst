@@ -157,11 +157,14 @@ own runs. Each names the run that covers it now, and what is still open.
    * - R16 IRR window
      - The window from 400 to 600 ns caught the IF coupling settling from code 0.
      - moderate
-     - The IRR runs take the static codes at the operating point, subtract an RF-off run of the same
-       codes, and run the image and RF-off runs at reltol 1e-4.
-     - The trim bench prints IRR over 600 to 800 ns and 800 to 1000 ns. In CI (commit 13a1916) they
-       agree within 0.5 dB at tt (47.18 and 47.21 dB) and ss_cold (50.09 and 50.58), but not at ss_hot
-       (48.43 and 46.79), which stays open.
+     - The IRR runs take the static codes at the operating point and subtract an RF-off run of the
+       same codes. The image and RF-off runs of trimmed codes take steps of at most 20 ps, because
+       longer steps read the image 5 dB high (reltol 1e-4 made the windows agree but not the answer).
+     - The trim bench prints IRR over 600 to 800 ns and 800 to 1000 ns. At codes 40 and 32 at tt
+       (extracted, one image run at 20 ps and one at 10 ps, run by hand on commit c04608a) the image
+       read 9.16e-5 and 9.12e-5 V over the two windows, 9.15e-5 and 9.13e-5 V at 10 ps, against a
+       wanted output of 3.844e-2 V: 52.5 dB in both windows. The figures of each corner are in the
+       README from the CI run.
    * - R17 trim CPU
      - The trim bench took 28.8 CPU-minutes a corner in the first landing.
      - moderate
