@@ -159,5 +159,57 @@ class TableTest(unittest.TestCase):
             measure.read_table(self.write(" time v(a)\n 0 1\n 1e-9 1\n 2e-9 2\n"), ["v(c)"])
 
 
+def detector_log(readings):
+    lines = ["Note: no compatibility mode selected", "theta_v             =  1.0e-03"]
+    for code, (normal, shorted) in readings.items():
+        lines.append(f"detector {code} 0 {normal[0]:.6e} {normal[1]:.6e}")
+        lines.append(f"detector {code} 1 {shorted[0]:.6e} {shorted[1]:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+class DetectorTest(unittest.TestCase):
+    # theta rises through its own offset between codes 41 and 42, while the raw reading changes sign at 38
+    readings = {code: ((1e-3 * (code - 38), -2e-3), (1e-3 * 3.5, -1e-3)) for code in range(36, 46)}
+
+    def test_reads_both_readings(self):
+        found = measure.detector_readings(detector_log(self.readings), list(self.readings))
+        self.assertEqual(sorted(found), list(range(36, 46)))
+        self.assertAlmostEqual(found[40][0][0], 2e-3, places=12)
+        self.assertAlmostEqual(found[40][1][0], 3.5e-3, places=12)
+        self.assertAlmostEqual(found[40][1][1], -1e-3, places=12)
+
+    def test_flip_takes_the_shorted_reading_away(self):
+        found = measure.detector_readings(detector_log(self.readings), list(self.readings))
+        self.assertEqual(measure.zeroed_flip(found, 0), 42)
+        self.assertEqual(measure.flip(sorted(found), [found[code][0][0] > 0 for code in sorted(found)]), 39)
+
+    def test_flip_of_falling_detector_and_codes_in_any_order(self):
+        falling = {code: ((0.0, 1e-3 * (30 - code)), (0.0, -2.5e-3)) for code in (36, 28, 32, 40, 20, 24)}
+        self.assertEqual(measure.zeroed_flip(falling, 1), 36)
+        found = measure.detector_readings(detector_log(falling), [36, 28, 32, 40, 20, 24])
+        self.assertEqual(measure.zeroed_flip(found, 1), 36)
+
+    def test_missing_reading_fails(self):
+        log = detector_log(self.readings)
+        with self.assertRaises(MeasureError):
+            measure.detector_readings(log.replace("detector 40 1 ", "detector 40 0 ", 1), list(self.readings))
+        with self.assertRaises(MeasureError):
+            measure.detector_readings(log, [*self.readings, 46])
+        with self.assertRaises(MeasureError):
+            measure.detector_readings("\n".join(line for line in log.split("\n") if not line.startswith("detector 41 1")),
+                                      list(self.readings))
+
+    def test_extra_code_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.detector_readings(detector_log(self.readings), [40, 41])
+
+    def test_garbled_line_fails(self):
+        log = detector_log(self.readings)
+        for bad in ("detector 40 1 3.5e-03", "detector 40 1 3.5e-03 x", "detector 40 2 1e-3 1e-3", "detector 40 1 nan 1e-3",
+                    "detector 4O 1 1e-3 1e-3"):
+            with self.assertRaises(MeasureError):
+                measure.detector_readings(log + bad + "\n", list(self.readings))
+
+
 if __name__ == "__main__":
     unittest.main()

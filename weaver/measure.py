@@ -104,3 +104,39 @@ def flip(codes, decisions):
     if len(changes) != 1:
         raise MeasureError(f"the answer changes {len(changes)} times over the codes")
     return codes[changes[0]]
+
+
+def detector_readings(log, codes):
+    """Detector voltages per code from the lines "detector CODE SHORTED THETA DELTA" of a sweep log.
+
+    Returns {code: ((theta, delta), (theta shorted, delta shorted))}, the second pair read with the
+    trim's multiplier x-port shorted."""
+    found = {}
+    for line in log.split("\n"):
+        words = line.split()
+        if not words or words[0] != "detector":
+            continue
+        try:
+            if len(words) != 5:
+                raise ValueError
+            code, shorted = int(words[1]), int(words[2])
+            reading = (float(words[3]), float(words[4]))
+        except ValueError:
+            raise MeasureError(f"garbled detector line: {line.strip()[:60]}") from None
+        if shorted not in (0, 1) or not all(math.isfinite(value) for value in reading):
+            raise MeasureError(f"garbled detector line: {line.strip()[:60]}")
+        if (code, shorted) in found:
+            raise MeasureError(f"code {code} read twice {'with' if shorted else 'without'} the short")
+        found[code, shorted] = reading
+    missing = [f"{code}{' shorted' if shorted else ''}" for code in codes for shorted in (0, 1) if (code, shorted) not in found]
+    if missing or len(found) != 2 * len(set(codes)):
+        raise MeasureError(f"the detector readings hold codes {sorted(set(key[0] for key in found))}, not {sorted(codes)}"
+                           + (f" (missing {', '.join(missing)})" if missing else ""))
+    return {code: (found[code, 0], found[code, 1]) for code in codes}
+
+
+def zeroed_flip(readings, column):
+    """Flip code of a comparator that stored the shorted reading as its offset: the answer at each
+    code is the sign of the normal reading less the shorted one in that column (0 theta, 1 Delta)."""
+    codes = sorted(readings)
+    return flip(codes, [readings[code][0][column] - readings[code][1][column] > 0 for code in codes])
