@@ -168,8 +168,13 @@ own runs. Each names the run that covers it now, and what is still open.
    * - R17 trim CPU
      - The trim bench took 28.8 CPU-minutes a corner in the first landing.
      - moderate
-     - IRR runs side by side once the search is done.
-     - Open. With the limiter's fast edges the whole chain needs about twice the time points, the
-       extracted block holds four times the IF mixer devices, and the trimmed image and RF-off runs
-       need reltol 1e-4. In CI (commit 13a1916) the search took 33 to 43 CPU-minutes and the bench
-       60 to 87 CPU-minutes a corner, and the whole CI 61 minutes (README, run time).
+     - IRR runs side by side once the search is done. Three attempts at the CPU time so far. First,
+       output capacitors on the LO1 limiter: 22 % fewer time points, but 0.04 degree more leak
+       against signal, not kept. Second, each extracted transistor's fingers merged into one
+       instance (172 devices of ML1 to ML4 down to 56): the block's own bench fell from 62 to 19
+       CPU-seconds, and the whole chain's gain was not measured apart from the machine's load. Third, the trimmed image and RF-off runs at
+       20 ps steps (2.5 times a default run, where reltol 1e-4 took 3.5 times and read the image
+       5 dB high), and no RF-off run for the untrimmed codes.
+     - Open, in ``signoff/pending``. The whole-chain search needs about 237,000 time points for its
+       17 us at 10 to 14 ms each. By hand on commit c04608a with the machine loaded, the search took
+       56 CPU-minutes at tt and 66 at ss_hot, and the ss_hot bench 102. CI figures are in the README.
