@@ -119,10 +119,19 @@ own runs. Each names the run that covers it now, and what is still open.
        products of the b nodes. The schematic gives 3.007 and 2.990 degrees at the first IF and an
        ideal reading of 3.004 degrees at tt, 3.008, 2.977 and 3.002 at ss_hot, and gain readings
        within 0.003 dB of the signal's. ``make trim-sweep`` prints the flip code beside the best-IRR
-       code for both trims at tt and ss_hot. Its one run so far, cut short, gave phase codes 41 and
-       41 at tt, from IRR runs at the default tolerance that are now known to be too noisy, and at
-       ss_hot a flip at 44 with the rejection still rising below code 40 (detector voltages without
-       the auto-zero, at gain code 32). That comparison stands open. The trim bench in CI (commit
+       code for both trims at tt and ss_hot. The flip is taken from each code's detector reading less
+       its reading with that multiplier's x-port shorted, which is what the auto-zeroed comparator
+       decides on. IRR is run at the flip and one code either side, and one code further out while
+       the best lies at an edge, up to three more. At tt (``signoff sim`` of the sweep at tt alone)
+       the phase trim flips at 41, where the zeroed theta reading goes from -0.242 mV at 40 to
+       +0.157 mV, and the best code is 40: 46.6, 52.6, 51.3 and 45.6 dB at codes 39 to 42, each
+       within 0.04 dB over the next window. The gain trim, with its detectors at phase code 41,
+       flips at 33 (+0.296 and -0.054 mV at 32 and 33). At phase code 40 it gave 52.6 dB at gain
+       code 32 and 45.3 dB at 33, and the run stopped before the codes below 32 that would bracket
+       the best. The gain comparison at tt and both comparisons at ss_hot stay open. An earlier
+       ss_hot run, without the shorted reading and at 0.1 ns steps, flipped at 44 with the rejection
+       still rising below code 40. The detector sweeps took 55 and 74 CPU-minutes at tt, and each
+       IRR code about 19. The trim bench in CI (commit
        13a1916, extracted ML1 to ML4) gave 47.2 dB at tt, 50.1 at ss_cold, 48.4 at ss_hot and 70.2
        at ff_hot.
    * - R12 comparator gain

@@ -70,7 +70,8 @@ def outward_code(codes, best):
     return None
 
 
-def sweep(setup, trim, detector_other, irr_other, errors, jobs):
+def sweep(setup, trim, detector_other, irr_other, errors, jobs, known=None):
+    """Flip and best code of one trim; known holds IRR figures of codes already run at the same other code."""
     progress(f"{trim} trim: detector sweep at {setup.corner}")
     flip, readings = flip_code(setup, trim, detector_other, errors, jobs)
     column = 0 if trim == "phase" else 1
@@ -85,8 +86,9 @@ def sweep(setup, trim, detector_other, irr_other, errors, jobs):
 
     # IRR either side of the flip, widened one code at a time while the best sits at an edge
     codes = [code for code in (flip - 1, flip, flip + 1) if 0 <= code <= 63]
+    rejection = {code: figures for code, figures in (known or {}).items() if code in codes}
     progress(f"{trim} trim: flip at {flip}, IRR at codes {codes}")
-    rejection = irr_over_codes(setup, trim, codes, irr_other, errors, jobs)
+    rejection.update(irr_over_codes(setup, trim, [code for code in codes if code not in rejection], irr_other, errors, jobs))
     for extra in range(EXTRA_CODES + 1):
         run = sorted(rejection)
         best = measure.best(run, [rejection[code][0] for code in run])
@@ -94,7 +96,10 @@ def sweep(setup, trim, detector_other, irr_other, errors, jobs):
         if outward is None or extra == EXTRA_CODES:
             break
         progress(f"{trim} trim: best so far {best}, IRR at code {outward}")
-        rejection.update(irr_over_codes(setup, trim, [outward], irr_other, errors, jobs))
+        if outward in (known or {}):
+            rejection[outward] = known[outward]
+        else:
+            rejection.update(irr_over_codes(setup, trim, [outward], irr_other, errors, jobs))
 
     for code in run:
         print(f"{trim}_{code}_irr_db = {rejection[code][0]:.3f}")
@@ -103,7 +108,7 @@ def sweep(setup, trim, detector_other, irr_other, errors, jobs):
     print(f"{trim}_flip_minus_best = {flip - best}")
     print(f"{trim}_best_bracketed = {int(min(run) < best < max(run))}")
     print(f"{trim}_cpu_s = {cpu_seconds():.1f}", flush=True)
-    return flip, best
+    return flip, best, rejection
 
 
 def main(argv=None):
@@ -120,9 +125,9 @@ def main(argv=None):
 
     # The detectors see the codes that the search gives them, mid-scale gain for the phase trim and the
     # phase flip code for the gain trim. The gain trim's IRR runs sit at the best phase code, where the
-    # gain error alone sets the rejection.
-    phase_flip, phase_best = sweep(setup, "phase", 32, 32, errors, options.jobs)
-    sweep(setup, "gain", phase_flip, phase_best, errors, options.jobs)
+    # gain error alone sets the rejection, and its code 32 is the phase trim's best run again.
+    phase_flip, phase_best, phase_rejection = sweep(setup, "phase", 32, 32, errors, options.jobs)
+    sweep(setup, "gain", phase_flip, phase_best, errors, options.jobs, known={32: phase_rejection[phase_best]})
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
     return 0
 
