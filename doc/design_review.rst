@@ -122,7 +122,7 @@ own runs. Each names the run that covers it now, and what is still open.
        code for both trims at tt and ss_hot. The flip is taken from each code's detector reading less
        its reading with that multiplier's x-port shorted, which is what the auto-zeroed comparator
        decides on. IRR is run at the flip and one code either side, and one code further out while
-       the best lies at an edge, up to three more. At tt (``signoff sim`` of the sweep at tt alone)
+       the best lies at an edge, up to three more. At tt (``signoff sim`` of the sweep at tt alone, on commit 8eb6a03)
        the phase trim flips at 41, where the zeroed theta reading goes from -0.242 mV at 40 to
        +0.157 mV, and the best code is 40: 46.6, 52.6, 51.3 and 45.6 dB at codes 39 to 42, each
        within 0.04 dB over the next window. The gain trim, with its detectors at phase code 41,
