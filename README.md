@@ -56,31 +56,29 @@ Every bench of `signoff/weaver.toml` simulates the extracted block.
 ## Results
 
 The table is the `table.md` that `signoff run signoff/weaver.toml` wrote in `make test`, run by
-`.ci/run` with an empty HOME in a clean clone of commit 13a1916 on 2026-12-20. ML1 to ML4 are the
-extracted layout in every bench, and every other block is the schematic, simulated in ngspice with
-the kit's models, junction areas and estimated wire loads (hence "on the schematic" in the status).
-That run's verdict was SIGNOFF FAIL for one reason only: `signoff/pending` still listed
-`irr_trimmed`, which the run met at every corner, and signoff fails a pending row under which
-nothing fails. The row has been removed since. Every other row that is missed or not measured
-stands in `signoff/pending` with its reason.
+`.ci/run` with an empty HOME in a clean clone of commit 9f73794 on 2026-12-20. ML1 to ML4 are the
+extracted layout in every bench (each transistor's fingers merged), and every other block is the
+schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads (hence
+"on the schematic" in the status). Every row that is missed or not measured stands in
+`signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 47.179 | dB | tt | 47.179 | 70.229 | met on the schematic |
-| IRR after the on-chip search, typical | at least 40 | 47.179 | dB | tt | 47.179 | 47.179 | met on the schematic |
-| IRR at mid-scale codes, printed | no limit | 33.063 | dB | tt | 31.199 | 33.063 | measured on the schematic (stretch) |
-| IRR after trim, stretch goal | at least 50 | 47.179 | dB | tt | 47.179 | 47.179 | missed on the schematic (stretch) |
-| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | -0.113 | dB | tt | -0.113 | -0.113 | met on the schematic (stretch) |
-| most negative I/Q phase change | at most -5 | -6.6192 | deg | ss_hot vdd=1.62 | -9.8229 | -6.6192 | met on the schematic |
-| most positive I/Q phase change | at least 5 | 6.8482 | deg | ss_hot vdd=1.62 | 6.8482 | 10.126 | met on the schematic |
-| most negative I/Q gain change | at most -0.8 | -1.4724 | dB | ss_cold vdd=1.62 | -2.0918 | -1.4724 | met on the schematic |
-| most positive I/Q gain change | at least 0.8 | 1.4245 | dB | ss_cold vdd=1.62 | 1.4245 | 2.0269 | met on the schematic |
+| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 44.798 | dB | ss_cold | 44.798 | 69.24 | met on the schematic |
+| IRR after the on-chip search, typical | at least 40 | 52.628 | dB | tt | 52.628 | 52.628 | met on the schematic |
+| IRR at mid-scale codes, printed | no limit | 33.097 | dB | tt | 31.627 | 33.646 | measured on the schematic (stretch) |
+| IRR after trim, stretch goal | at least 50 | 52.628 | dB | tt | 52.628 | 52.628 | met on the schematic (stretch) |
+| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | 0.022 | dB | tt | 0.022 | 0.022 | met on the schematic (stretch) |
+| most negative I/Q phase change | at most -5 | -6.6188 | deg | ss_hot vdd=1.62 | -9.8227 | -6.6188 | met on the schematic |
+| most positive I/Q phase change | at least 5 | 6.8478 | deg | ss_hot vdd=1.62 | 6.8478 | 10.126 | met on the schematic |
+| most negative I/Q gain change | at most -0.8 | -1.472 | dB | ss_cold vdd=1.62 | -2.0919 | -1.472 | met on the schematic |
+| most positive I/Q gain change | at least 0.8 | 1.4241 | dB | ss_cold vdd=1.62 | 1.4241 | 2.027 | met on the schematic |
 | error-path offset sigma, phase | at most 0.25 | 0.12085 | deg | ss_cold, sigma of 20 samples | 0.12085 | 0.12085 | met on the schematic |
 | error-path offset sigma, gain | at most 0.05 | 0.013534 | dB | ss_cold, sigma of 20 samples | 0.013534 | 0.013534 | met on the schematic |
 | share of dies with IRR of 40 dB or more after trim, in the model | at least 0.95 |  |  |  |  |  | not measured |
 | model IRR less transistor IRR, untrimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
 | model IRR less transistor IRR, trimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
-| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.947 | dB | ff_hot | 6.947 | 13.538 | met on the schematic |
+| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.879 | dB | ff_hot | 6.879 | 13.533 | met on the schematic |
 | supply current in calibration mode | at most 10 | 7.4305 | mA | tt | 7.4305 | 7.4305 | met on the schematic |
 | supply ramp from zero to bias within 2% of final | at most 10 | 0.98557 | us | ss_cold | 0.94595 | 0.98557 | met on the schematic |
 | self-checking search bench, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -89,28 +87,15 @@ stands in `signoff/pending` with its reason.
 | worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The search gave codes 40 and 32 at tt and ss_cold, 42 and 33 at ss_hot and 41 and 33 at ff_hot. The
-trim bench also prints IRR over the next window (800 to 1000 ns): 47.21 dB at tt, 50.58 at ss_cold,
-46.79 at ss_hot and 69.40 at ff_hot, so the two windows agree within 0.5 dB except at ss_hot (1.6 dB)
-and ff_hot, where the image is near the floor of the integration. The margins of the binding rows in
-that run:
+The search gave codes 40 and 32 at tt, 40 and 33 at ss_cold, 42 and 33 at ss_hot, 41 and 33 at ff_hot. IRR over the two windows (600 to 800 and 800 to 1000 ns) read
+52.63 and 52.59 dB at tt, 44.80 and 44.81 dB at ss_cold, 47.46 and 47.50 dB at ss_hot, 69.24 and 69.35 dB at ff_hot, so the two windows agree within 0.11 dB. The image and RF-off runs of the trimmed
+codes take steps of at most 20 ps: at 0.1 ns steps the image read 5 dB high (see the design
+failures), which is why the last landing printed 47.2 dB at tt. Untrimmed IRR is 31.6 to
+33.6 dB.
 
-| Row | Worst | Limit | Margin |
-|---|---|---|---|
-| IRR after the search, every corner | 47.18 dB (tt) | 40 dB | 7.2 dB |
-| Trim range, phase | -6.62 and +6.85 degrees (ss_hot) | 5 degrees | 1.6 degrees |
-| Trim range, gain | -1.47 and +1.42 dB (ss_cold) | 0.8 dB | 0.62 dB |
-| Error-path offset sigma, phase | 0.121 degree | 0.25 degree | 0.13 degree |
-| Error-path offset sigma, gain | 0.0135 dB | 0.05 dB | 0.037 dB |
-| Conversion gain | 6.95 dB (ff_hot) | 6 dB | 0.95 dB |
-| Calibration current, tt | 7.43 mA | 10 mA | 2.6 mA |
-| Start-up | 0.99 us (ss_cold) | 10 us | 9.0 us |
-
-Untrimmed IRR is 31.2 to 33.1 dB. The LO1 limiter removes LO1's 0.5 dB amplitude error before the
-RF mixers, so only its 3 degrees of phase error is left to trim.
-
-`signoff run signoff/ml_quad.toml` in the same run gave SIGNOFF PASS: DRC, LVS, extraction, the
-block's phase-spread row at every corner, and its planted layout fault.
+The search took 62 to 73 CPU-minutes a corner and the trim bench 94 to 122
+(122 at tt, 100 at ss_cold, 103 at ss_hot, 94 at ff_hot), against the 25 of the design review (R17, in
+`signoff/pending`). This machine ran about twice as slow as the one of the last landing's run.
 
 ## Crossed corners
 
@@ -130,26 +115,22 @@ IF mixers' LO2 slopes for the leak and the signal differ most at ss, 1.98 V, -20
 ## Run time
 
 CPU time of the same run, from `python3 -m weaver.cpu build/signoff/weaver` (the step `make
-cpu-record`, which `make test` did not reach after the signoff failure), which sums the CPU time that
-each run of ngspice prints at its end:
+cpu-record`), which sums the CPU time that each run of ngspice prints at its end:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| trim | 4 | 281.3 (87.3 at tt, 66.5 at ss_cold, 67.8 at ss_hot, 59.7 at ff_hot) |
-| mismatch | 20 | 44.8 |
-| calcurrent | 1 | 6.5 |
-| conversion | 4 | 5.0 |
-| trimrange | 4 | 2.2 |
+| calcurrent | 1 | 12.4 |
+| conversion | 4 | 9.7 |
+| mismatch | 20 | 83.6 |
 | startup | 4 | 0.1 |
-| fault ml1_uncrossed (conversion) | 4 | 6.0 |
-| all runs | 41 | 345.9 |
+| trim | 4 | 418.3 |
+| trimrange | 4 | 2.3 |
+| fault ml1_uncrossed: conversion | 4 | 10.5 |
+| all | 41 | 537.0 |
 
-The whole of `.ci/run` took 61 minutes on 8 cores and 350 CPU-minutes, as its closing `times` line
-printed, against 13 minutes and 85 CPU-minutes for the first chain. The search alone takes 33 to 43
-CPU-minutes a corner. The LO1 limiter's edges nearly double the time points of the whole chain and
-the extracted IF mixers hold four times the devices of their schematic, and the image and RF-off
-runs of the trimmed codes run at reltol 1e-4 (8 to 9 CPU-minutes each). The trim bench is over its
-25 CPU-minutes a corner, and CI over its 40 minutes.
+The whole of `.ci/run` took 104 minutes on 8 cores. The whole-chain search needs about
+237,000 time points for its 17 us, at 10 to 14 ms each on this machine, and sets the run time of CI,
+which is over its 40 minutes.
 
 ## Tools
 
@@ -168,7 +149,7 @@ On a fresh machine each of these two commands does all the set-up it needs:
 
 | Command | What it does |
 |---|---|
-| `make trim` | The search on the whole chain at tt: codes found, then IRR measured from them and at mid-scale (about 60 minutes and 90 CPU-minutes) |
+| `make trim` | The search on the whole chain at tt: codes found, then IRR measured from them and at mid-scale (about 90 minutes and 120 CPU-minutes on this machine) |
 | `make test` | The layout, the measurement tests, the logic test, then `signoff run` on each configuration in `signoff/`, the open items and the CPU record (61 minutes on 8 cores) |
 
 More runs are in the Makefile:
