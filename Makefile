@@ -38,8 +38,8 @@ build/layout/ml_quad.gds: layout/ml_quad.tcl cells/ml_quad.sp
 	$(MAGIC) layout/ml_quad.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@test -s $@ || (tail -20 build/layout.log; echo "the layout script wrote no $@"; exit 1)
 
-# The benches simulate one instance for each device's fingers, which cuts the block's device count from
-# 172 to 44 and the whole chain's time by a fifth. signoff matches this netlist against the schematic.
+# The benches simulate one instance for each transistor's fingers, which cuts the block's device count
+# from 172 to 56. signoff matches this netlist against the schematic.
 build/extracted/ml_quad_merged.spice: build/layout/ml_quad.gds layout/extract.tcl weaver/fingers.py
 	rm -f build/extracted/ml_quad_magic.spice
 	$(MAGIC) layout/extract.tcl </dev/null >build/extract.log 2>&1 || (tail -20 build/extract.log; exit 1)

@@ -23,7 +23,7 @@ def main(argv=None):
     setup = chain.Setup.from_environment(options.name)
     errors = {"lo1_phase_deg": options.lo1_phase, "lo1_gain_db": options.lo1_gain}
 
-    progress(f"search on the whole chain at {setup.corner}, in {setup.folder} (35 to 55 CPU-minutes)")
+    progress(f"search on the whole chain at {setup.corner}, in {setup.folder} (60 to 75 CPU-minutes on a loaded 8-core machine)")
     phase, gain, done_at = chain.search(setup, "search", chain.Drive(cal_at=0.3e-6, **errors))
     print(f"trim_phase_code = {phase}")
     print(f"trim_gain_code = {gain}")
