@@ -9,6 +9,16 @@ CROSSED := ss_cold_1v98,ff_hot_1v62,ff_cold_1v62,ss_hot_low_rc,ff_hot_high_rc
 RTL := rtl/trim_sar.sv
 SENSE := -Ptrim_cosim.PHASE_KEEP=1 -Ptrim_cosim.GAIN_KEEP=1
 
+# CORES
+# signoff runs at most JOBS benches at once, and a command bench's first ngspice run takes its own
+# job. Its further runs at the same time (the trim bench's IRR runs) share the SPARE slots, file locks
+# under build/cores, so no more simulators run than the machine has cores.
+CORES := $(shell nproc)
+SPARE := $(shell expr $(CORES) / 4)
+JOBS := $(shell expr $(CORES) - $(SPARE))
+export WEAVER_CORE_POOL := $(CURDIR)/build/cores
+export WEAVER_SPARE_CORES := $(SPARE)
+
 .PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep \
         errpath rfblocks lo2path review-r6 crossed cpu-record clean
 
@@ -66,11 +76,11 @@ test-logic: build/rtl/tb_trim_sar.vvp
 	vvp -n $<
 
 signoff: rtl
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 cpu-record:
-	$(PYTHON) -m weaver.cpu build/signoff/weaver
+	$(PYTHON) -m weaver.cpu --cores $(CORES) build/signoff/weaver
 
 # RUNS
 # The main job runs the trim command itself, because signoff sim would also judge the model rows
@@ -79,30 +89,30 @@ trim: build
 	$(PYTHON) -m weaver.trim
 
 trim-minus3: rtl
-	$(SIGNOFF) sim $(CONFIG) trim_minus3 --corner ss_hot
+	$(SIGNOFF) sim $(CONFIG) trim_minus3 --corner ss_hot -j $(JOBS)
 
 trim-sweep: rtl
-	$(SIGNOFF) sim $(CONFIG) trim_sweep --corner tt,ss_hot
+	$(SIGNOFF) sim $(CONFIG) trim_sweep --corner tt,ss_hot -j $(JOBS)
 
 errpath:
-	$(SIGNOFF) sim $(CONFIG) errpath --corner tt
+	$(SIGNOFF) sim $(CONFIG) errpath --corner tt -j $(JOBS)
 
 # The block bench probes the IF mixers' devices by name, so it runs on the schematic.
 rfblocks:
-	$(SIGNOFF) sim $(CONFIG) rfblocks --corner tt --schematic
+	$(SIGNOFF) sim $(CONFIG) rfblocks --corner tt --schematic -j 1
 
 lo2path:
-	$(SIGNOFF) sim $(CONFIG) lo2path --corner tt
+	$(SIGNOFF) sim $(CONFIG) lo2path --corner tt -j $(JOBS)
 
 # RF mixers and IF mixers at 20 samples: I/Q ratio of the leak against the signal, ML2 and ML3 against
 # ML1 and ML4. signoff prints the spread of each figure.
 review-r6:
-	$(SIGNOFF) sim $(CONFIG) review_r6 --corner ss_cold --samples 20 -j 4 --out build/review_r6
+	$(SIGNOFF) sim $(CONFIG) review_r6 --corner ss_cold --samples 20 -j $(JOBS) --out build/review_r6
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives that the
 # locked corners leave out.
 crossed: rtl
-	$(SIGNOFF) sim benches/crossed.toml rfblocks lo2path errpath startup conversion --corner $(CROSSED) --out build/crossed
+	$(SIGNOFF) sim benches/crossed.toml rfblocks lo2path errpath startup conversion --corner $(CROSSED) -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build spec

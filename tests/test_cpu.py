@@ -66,3 +66,67 @@ class RecordTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class RunsAtOnceTest(unittest.TestCase):
+    def setUp(self):
+        self.out = Path(tempfile.mkdtemp())
+
+    def folder(self, where, log, name="run.log", runs=None):
+        folder = self.out / where
+        folder.mkdir(parents=True)
+        (folder / name).write_text(log)
+        if runs is not None:
+            (folder / cpu.RUNS).write_text(runs)
+        return folder
+
+    def test_peak_counts_overlaps(self):
+        self.assertEqual(cpu.peak([(0, 10), (2, 5), (4, 8), (9, 12)]), 3)
+        self.assertEqual(cpu.peak([(9, 12), (4, 8), (2, 5), (0, 10)]), 3)
+
+    def test_touching_runs_do_not_overlap(self):
+        self.assertEqual(cpu.peak([(0, 5), (5, 9), (9, 10)]), 1)
+        self.assertEqual(cpu.peak([]), 0)
+
+    def test_deck_and_command_runs(self):
+        deck = self.folder("spec/conversion/tt", "cpu_s = 30\nrun_start_s = 100.5\nrun_end_s = 140.0\n")
+        command = self.folder("spec/trim/tt", "bench_cpu_s = 90\n", "command.log",
+                              "search\t100.0\t160.0\t59.0\nuntrimmed_image\t110.0\t130.0\t20.0\n")
+        self.assertEqual(cpu.simulator_runs(deck), [("deck", 100.5, 140.0, 30.0)])
+        runs = cpu.simulator_runs(command)
+        self.assertEqual([name for name, *_ in runs], ["search", "untrimmed_image"])
+        self.assertEqual(cpu.peak([(start, end) for _, start, end, _ in [*runs, *cpu.simulator_runs(deck)]]), 3)
+
+    def test_missing_or_garbled_times_fail(self):
+        cases = [("spec/a/tt", "cpu_s = 3\nrun_start_s = 5\n", "run.log", None),
+                 ("spec/b/tt", "cpu_s = 3\nrun_start_s = 9\nrun_end_s = 5\n", "run.log", None),
+                 ("spec/c/tt", "bench_cpu_s = 3\n", "command.log", None),
+                 ("spec/d/tt", "bench_cpu_s = 3\n", "command.log", "search\t1.0\t2.0\n"),
+                 ("spec/e/tt", "bench_cpu_s = 3\n", "command.log", "search\t1.0\tlate\t4.0\n"),
+                 ("spec/f/tt", "bench_cpu_s = 3\n", "command.log", "")]
+        for where, log, name, runs in cases:
+            with self.subTest(where=where):
+                with self.assertRaises(MeasureError):
+                    cpu.simulator_runs(self.folder(where, log, name, runs))
+
+    def test_yardstick_is_search_cpu_per_microsecond(self):
+        self.folder("spec/trim/tt", "search_us = 13.5\nbench_cpu_s = 3000\n", "command.log", "search\t0\t1200\t1147.5\nx\t0\t9\t300\n")
+        self.folder("spec/trim/ss_hot", "search_us = 13.5\nbench_cpu_s = 3000\n", "command.log", "x\t0\t9\t300\nsearch\t0\t1200\t3105\n")
+        found = cpu.search_yardstick(self.out)
+        self.assertAlmostEqual(found["tt"], 85.0)
+        self.assertAlmostEqual(found["ss_hot"], 230.0)
+
+    def test_yardstick_needs_one_search_and_its_length(self):
+        self.folder("spec/trim/tt", "bench_cpu_s = 3000\n", "command.log", "search\t0\t1200\t1147.5\n")
+        with self.assertRaises(MeasureError):
+            cpu.search_yardstick(self.out)
+        self.out = Path(tempfile.mkdtemp())
+        self.folder("spec/trim/tt", "search_us = 13.5\n", "command.log", "image\t0\t1200\t1147.5\n")
+        with self.assertRaises(MeasureError):
+            cpu.search_yardstick(self.out)
+
+    def test_more_runs_than_cores_fails(self):
+        for index in range(3):
+            self.folder(f"spec/conversion/c{index}", f"cpu_s = 3\nrun_start_s = {index}\nrun_end_s = 10\n")
+        self.assertEqual(cpu.main([str(self.out), "--cores", "3"]), 0)
+        self.assertEqual(cpu.main([str(self.out), "--cores", "2"]), 1)

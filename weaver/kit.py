@@ -1,7 +1,12 @@
 import os
 import re
 import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
+
+from . import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -26,8 +31,14 @@ def header(corner="tt"):
     return f"{models_line(process)}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
+RUNS = "runs.tsv"  # name, start and end in seconds since boot, CPU seconds: one line a run
+_record = threading.Lock()
+
+
 def ngspice(deck, folder, name="deck", timeout=3600):
-    """Run a deck in batch mode with one thread; returns the log text. A failed run raises."""
+    """Run a deck in batch mode with one thread on a core of its own; returns the log text. A failed run raises.
+
+    Lines that start with 'progress:' (the co-simulated logic prints them) go to stderr as they come."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -36,10 +47,31 @@ def ngspice(deck, folder, name="deck", timeout=3600):
     if "SPICE_USERINIT_DIR" not in environment:  # signoff gives its own start-up file, with one thread
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         environment["SPICE_USERINIT_DIR"] = str(folder)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout, env=environment)
-    log = done.stdout + done.stderr
+    with cores.core():
+        start = time.clock_gettime(time.CLOCK_BOOTTIME)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL, text=True, errors="replace", env=environment)
+        killed = threading.Event()
+        timer = threading.Timer(timeout, lambda: (killed.set(), process.kill()))
+        timer.start()
+        lines = []
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if line.startswith("progress:"):
+                    print(f"{name}: {line.rstrip()}", file=sys.stderr, flush=True)
+        finally:
+            _, status, usage = os.wait4(process.pid, 0)
+            timer.cancel()
+        end = time.clock_gettime(time.CLOCK_BOOTTIME)
+    code = os.waitstatus_to_exitcode(status)
+    log = "".join(lines)
     (folder / f"{name}.log").write_text(log)
+    with _record, open(folder / RUNS, "a") as runs:
+        runs.write(f"{name}\t{start:.3f}\t{end:.3f}\t{usage.ru_utime + usage.ru_stime:.1f}\n")
+    if killed.is_set():
+        raise RuntimeError(f"ngspice had not finished {path} after {timeout} s")
     bad = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|aborted|timestep too small|no such vector", line)]
-    if done.returncode != 0 or bad:
-        raise RuntimeError(f"ngspice failed on {path}: {(bad or ['exit code ' + str(done.returncode)])[0].strip()}")
+    if code != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {path}: {(bad or ['exit code ' + str(code)])[0].strip()}")
     return log
