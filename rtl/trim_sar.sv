@@ -1,4 +1,4 @@
-// Successive-approximation search of the I/Q phase code, then the gain code, one pass each.
+// Successive-approximation search of the I/Q phase code, then the gain code, one bit every 1.5 clock cycles.
 `timescale 1ns / 1ps
 
 module trim_sar #(
@@ -23,21 +23,24 @@ module trim_sar #(
     output logic       strobe       // comparator clock
 );
 
-  // CYCLE PLAN
-  // The count starts one cycle after the first edge that sees cal_en, because of the synchroniser,
-  // so cycle 0 here is cycle 1 of the calibration and cal_done rises at the start of cycle 32.
-  localparam int ZeroPhase = 3;  // two cycles of auto-zero on theta
-  localparam int PhaseBits = 5;  // twelve cycles, two a bit
-  localparam int ZeroGain = 17;  // two cycles of auto-zero on Delta
-  localparam int GainBits = 19;  // twelve cycles, two a bit
-  localparam int Finish = 31;
+  // STEP PLAN
+  // A step is half a clock cycle: step 2c is the rising edge that starts cycle c of the counter and
+  // step 2c + 1 the falling edge inside it. Counter cycle 0 is calibration cycle 1, one cycle after
+  // the first edge that sees cal_en, because of the synchroniser. A bit tried at step n is strobed at
+  // n + 2 after 500 ns of settling and decided at n + 3, where the next bit is tried. The error-path
+  // bench at ss_hot gives a t63 of 127 ns and 0.004 degree left of a 1 degree step after 500 ns.
+  // The auto-zero and sel steps must stay even, because those controls change on rising edges.
+  localparam int ZeroTheta  = 6;               // power-up, 2 us or more after cal_en
+  localparam int PhaseFirst = ZeroTheta + 4;   // 1 us of auto-zero, 7.9 t63
+  localparam int ZeroDelta  = PhaseFirst + 18;
+  localparam int GainFirst  = ZeroDelta + 4;   // 1 us of auto-zero, 7.9 t63
+  localparam int Done       = GainFirst + 18;  // last gain decision, start of calibration cycle 26
+  localparam int LastCycle  = Done / 2 + 1;    // the count stops past Done, so no step comes twice
 
   logic [1:0] cal_sync;
   logic       active;
-  logic [4:0] cycle;
-  logic [5:0] phase_keep;
-  logic [5:0] gain_keep;
-  logic       strobe_en;
+  logic [4:0] cycle, next_cycle;
+  logic [5:0] rise_step, fall_step;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) cal_sync <= 2'b00;
@@ -45,68 +48,90 @@ module trim_sar #(
   end
   assign active = cal_sync[1];
 
+  assign next_cycle = !active ? 5'd0 : cycle == 5'(LastCycle) ? cycle : cycle + 5'd1;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) cycle <= '0;
-    else if (!active) cycle <= '0;
-    else if (cycle != 5'(Finish)) cycle <= cycle + 5'd1;
+    else cycle <= next_cycle;
   end
 
+  assign rise_step = {next_cycle, 1'b0};  // step that a rising edge starts
+  assign fall_step = {cycle, 1'b1};       // step of the falling edge
+
   // BIT SCHEDULE
-  function automatic logic is_trial(input logic [4:0] at, input int first);
-    return int'(at) >= first && int'(at) < first + 12 && (int'(at) - first) % 2 == 0;
+  function automatic logic [5:0] tried_at(input logic [5:0] step, input int first);
+    for (int n = 0; n < 6; n++) if (int'(step) == first + 3 * n) return 6'b100000 >> n;
+    return '0;
   endfunction
 
-  function automatic logic is_strobe(input logic [4:0] at, input int first);
-    return int'(at) >= first && int'(at) < first + 12 && (int'(at) - first) % 2 == 1;
+  function automatic logic [5:0] decided_at(input logic [5:0] step, input int first);
+    for (int n = 0; n < 6; n++) if (int'(step) == first + 3 * n + 3) return 6'b100000 >> n;
+    return '0;
   endfunction
 
-  function automatic logic [2:0] bit_of(input logic [4:0] at, input int first);
-    return 3'(5 - (int'(at) - first) / 2);
+  function automatic logic strobed_at(input logic [5:0] step);
+    for (int n = 0; n < 6; n++) if (int'(step) == PhaseFirst + 3 * n + 2 || int'(step) == GainFirst + 3 * n + 2) return 1'b1;
+    return 1'b0;
   endfunction
 
-  function automatic logic [5:0] started(input logic [4:0] at, input int first);
-    logic [5:0] mask;
-    mask = 6'b100000;
-    for (int k = 0; k < 5; k++) if (int'(at) >= first + 2 * (5 - k)) mask[k] = 1'b1;
-    return mask;
-  endfunction
+  // SEARCH REGISTERS
+  // Trials and decisions of one bit fall on opposite edges, so each edge has its own set. Bit 5
+  // needs no trial register, because the DACs take code 32 as soon as cal_en rises.
+  logic [5:0] phase_tried_rise, phase_tried_fall, phase_dropped_rise, phase_dropped_fall;
+  logic [5:0] gain_tried_rise, gain_tried_fall, gain_dropped_rise, gain_dropped_fall;
+  logic       phase_drop, gain_drop;
 
-  logic phase_strobe_cycle, gain_strobe_cycle, trial_cycle;
-  assign phase_strobe_cycle = active && is_strobe(cycle, PhaseBits);
-  assign gain_strobe_cycle  = active && is_strobe(cycle, GainBits);
-  assign trial_cycle        = active && (is_trial(cycle, PhaseBits) || is_trial(cycle, GainBits));
+  assign phase_drop = cmp != PHASE_KEEP;
+  assign gain_drop  = cmp != GAIN_KEEP;
 
-  // DECISIONS
-  // Taken at the falling edge of the strobe cycle, 250 ns after the strobe, when the latch has long
-  // settled; the next trial at the rising edge then already holds it.
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase_keep <= '1;
-      gain_keep  <= '1;
+      phase_tried_rise   <= '0;
+      phase_dropped_rise <= '0;
+      gain_tried_rise    <= '0;
+      gain_dropped_rise  <= '0;
     end else if (!active) begin
-      phase_keep <= '1;
-      gain_keep  <= '1;
+      phase_tried_rise   <= '0;
+      phase_dropped_rise <= '0;
+      gain_tried_rise    <= '0;
+      gain_dropped_rise  <= '0;
     end else begin
-      if (phase_strobe_cycle && cmp != PHASE_KEEP) phase_keep[bit_of(cycle, PhaseBits)] <= 1'b0;
-      if (gain_strobe_cycle && cmp != GAIN_KEEP) gain_keep[bit_of(cycle, GainBits)] <= 1'b0;
+      phase_tried_rise   <= phase_tried_rise | tried_at(rise_step, PhaseFirst);
+      phase_dropped_rise <= phase_dropped_rise | (decided_at(rise_step, PhaseFirst) & {6{phase_drop}});
+      gain_tried_rise    <= gain_tried_rise | tried_at(rise_step, GainFirst);
+      gain_dropped_rise  <= gain_dropped_rise | (decided_at(rise_step, GainFirst) & {6{gain_drop}});
     end
   end
 
-  // STROBE
-  // Enabled on the falling edge inside the trial cycle, so clk & strobe_en cannot glitch.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) strobe_en <= 1'b0;
-    else strobe_en <= trial_cycle;
+    if (!rst_n) begin
+      phase_tried_fall   <= '0;
+      phase_dropped_fall <= '0;
+      gain_tried_fall    <= '0;
+      gain_dropped_fall  <= '0;
+    end else if (!active) begin
+      phase_tried_fall   <= '0;
+      phase_dropped_fall <= '0;
+      gain_tried_fall    <= '0;
+      gain_dropped_fall  <= '0;
+    end else begin
+      phase_tried_fall   <= phase_tried_fall | tried_at(fall_step, PhaseFirst);
+      phase_dropped_fall <= phase_dropped_fall | (decided_at(fall_step, PhaseFirst) & {6{phase_drop}});
+      gain_tried_fall    <= gain_tried_fall | tried_at(fall_step, GainFirst);
+      gain_dropped_fall  <= gain_dropped_fall | (decided_at(fall_step, GainFirst) & {6{gain_drop}});
+    end
   end
-  assign strobe = clk & strobe_en;
 
   // CODES
-  logic [5:0] phase_search, gain_search;
-  assign phase_search = started(cycle, PhaseBits) & phase_keep;
-  assign gain_search  = started(cycle, GainBits) & gain_keep;
+  logic [5:0] phase_search, gain_search, gain_last;
+  assign phase_search = (6'b100000 | phase_tried_rise | phase_tried_fall) & ~(phase_dropped_rise | phase_dropped_fall);
+  assign gain_search  = (6'b100000 | gain_tried_rise | gain_tried_fall) & ~(gain_dropped_rise | gain_dropped_fall);
 
   assign phase_dac = cal_en ? phase_search : phase_code;
   assign gain_dac  = cal_en ? gain_search : gain_code;
+
+  // The last gain decision goes straight into cal_gain at step Done.
+  assign gain_last = gain_search & ~(decided_at(6'(Done), GainFirst) & {6{gain_drop}});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -115,18 +140,30 @@ module trim_sar #(
       cal_done  <= 1'b0;
     end else if (!active) begin
       cal_done <= 1'b0;
-    end else if (cycle == 5'(Finish - 1) && !cal_done) begin
+    end else if (int'(rise_step) == Done && !cal_done) begin
       cal_phase <= phase_search;
-      cal_gain  <= gain_search;
+      cal_gain  <= gain_last;
       cal_done  <= 1'b1;
     end
   end
 
-  // CONTROLS
-  // Registered from the cycle about to start, so they change cleanly at the rising edge.
-  logic [4:0] next_cycle;
-  assign next_cycle = !active ? 5'd0 : cycle == 5'(Finish) ? cycle : cycle + 5'd1;
+  // STROBE
+  // Each enable is registered on the edge before its half-cycle, so neither AND term can glitch.
+  logic strobe_rise, strobe_fall;
 
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) strobe_rise <= 1'b0;
+    else strobe_rise <= active && strobed_at(fall_step + 6'd1);
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) strobe_fall <= 1'b0;
+    else strobe_fall <= active && strobed_at(rise_step + 6'd1);
+  end
+
+  assign strobe = (clk & strobe_rise) | (~clk & strobe_fall);
+
+  // CONTROLS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sel      <= 1'b0;
@@ -134,11 +171,11 @@ module trim_sar #(
       az_theta <= 1'b0;
       az_delta <= 1'b0;
     end else begin
-      az_theta <= active && (int'(next_cycle) == ZeroPhase || int'(next_cycle) == ZeroPhase + 1);
-      az_delta <= active && (int'(next_cycle) == ZeroGain || int'(next_cycle) == ZeroGain + 1);
-      az       <= active && (int'(next_cycle) == ZeroPhase || int'(next_cycle) == ZeroPhase + 1
-                             || int'(next_cycle) == ZeroGain || int'(next_cycle) == ZeroGain + 1);
-      sel      <= active && int'(next_cycle) >= ZeroGain;
+      az_theta <= active && int'(rise_step) >= ZeroTheta && int'(rise_step) < PhaseFirst;
+      az_delta <= active && int'(rise_step) >= ZeroDelta && int'(rise_step) < GainFirst;
+      az       <= active && (int'(rise_step) >= ZeroTheta && int'(rise_step) < PhaseFirst
+                             || int'(rise_step) >= ZeroDelta && int'(rise_step) < GainFirst);
+      sel      <= active && int'(rise_step) >= ZeroDelta;
     end
   end
 

@@ -36,7 +36,8 @@ module tb_trim_sar;
       .strobe(strobe[1]));
 
   // COMPARATOR MODELS
-  // A code above the target reads as too high. The answer is unknown for 5 ns after the strobe.
+  // A code above the target reads as too high. The answer is unknown for 5 ns after the strobe and
+  // from the start of each auto-zero, whose output the search must ignore.
   for (genvar unit = 0; unit < 2; unit++) begin : comparators
     initial cmp[unit] = 1'bx;
     logic too_high;
@@ -45,13 +46,14 @@ module tb_trim_sar;
       cmp[unit] = 1'bx;
       #5ns cmp[unit] = unit == 0 ? !too_high : too_high;
     end
+    always @(posedge az[unit]) cmp[unit] = 1'bx;
   end
 
   // CHECKS
   task automatic check(input string what, input logic ok);
     if (ok !== 1'b1) begin
       failures++;
-      if (failures <= 20) $display("FAIL %s at %0t ns", what, $time);
+      if (failures <= 20) $display("FAIL %s at %0d ns", what, $time);
     end
   endtask
 
@@ -70,11 +72,63 @@ module tb_trim_sar;
 
   // CAL_DONE TIMING
   // Cycle 0 starts at the first rising edge that sees cal_en high.
+  localparam int DoneCycle = 26;
   int edges_seen = -1;
   int cycles_to_done[2];
+  time done_rose[2];
   always @(posedge clk) edges_seen = cal_en ? edges_seen + 1 : -1;
   for (genvar unit = 0; unit < 2; unit++) begin : timing
-    always @(posedge cal_done[unit]) cycles_to_done[unit] = edges_seen;
+    always @(posedge cal_done[unit]) begin
+      cycles_to_done[unit] = edges_seen;
+      done_rose[unit] = $time;
+    end
+  end
+
+  // STROBE AND CODE TIMING
+  // The comparator input changes with either code, sel and the end of an auto-zero. Every strobe
+  // must come 500 ns or more after the last of these and last one half-cycle, and the codes may
+  // change only 250 ns or more after a strobe, when its answer is registered.
+  int phase_strobes[2], gain_strobes[2];
+  for (genvar unit = 0; unit < 2; unit++) begin : schedule
+    time input_changed = 0;
+    time strobe_rose = 0;
+    logic strobing = 1'b0;
+
+    always @(phase_dac[unit] or gain_dac[unit]) begin
+      input_changed = $time;
+      check($sformatf("unit %0d code changed during a strobe", unit), strobe[unit] !== 1'b1);
+      if (cal_en && phase_strobes[unit] + gain_strobes[unit] > 0)
+        check($sformatf("unit %0d code changed %0d ns after a strobe", unit, $time - strobe_rose),
+              $time - strobe_rose >= Period / 2);
+      if (cal_en && cal_done[unit] && $time > done_rose[unit])
+        check($sformatf("unit %0d code changed after cal_done", unit), 1'b0);
+    end
+
+    always @(gain_dac[unit])
+      if (cal_en && !sel[unit])
+        check($sformatf("unit %0d gain code %0d during the phase search", unit, gain_dac[unit]), gain_dac[unit] == 6'd32);
+
+    always @(sel[unit] or negedge az[unit]) input_changed = $time;
+
+    always @(posedge strobe[unit]) begin
+      strobe_rose = $time;
+      strobing = 1'b1;
+      check($sformatf("unit %0d strobe %0d ns after an input change", unit, $time - input_changed),
+            $time - input_changed >= Period);
+      check($sformatf("unit %0d strobe during auto-zero", unit), az[unit] === 1'b0);
+      if (sel[unit]) gain_strobes[unit]++;
+      else begin
+        phase_strobes[unit]++;
+        check($sformatf("unit %0d phase strobe with gain code %0d", unit, gain_dac[unit]), gain_dac[unit] == 6'd32);
+        check($sformatf("unit %0d phase strobe after a gain strobe", unit), gain_strobes[unit] == 0);
+      end
+    end
+
+    always @(negedge strobe[unit])
+      if (strobing) begin
+        check($sformatf("unit %0d strobe %0d ns long", unit, $time - strobe_rose), $time - strobe_rose == Period / 2);
+        strobing = 1'b0;
+      end
   end
 
   task automatic search(input int phase, input int gain, input time skew);
@@ -83,16 +137,24 @@ module tb_trim_sar;
     phase_code   = 6'(63 - phase);
     gain_code    = 6'(63 - gain);
     repeat (3) @(posedge clk);
+    for (int unit = 0; unit < 2; unit++) begin
+      phase_strobes[unit]  = 0;
+      gain_strobes[unit]   = 0;
+      cycles_to_done[unit] = -1;
+    end
     #(skew) cal_en = 1'b1;
-    repeat (34) @(posedge clk);
+    repeat (DoneCycle + 3) @(posedge clk);
     @(negedge clk);
     for (int unit = 0; unit < 2; unit++) begin
       check($sformatf("unit %0d done", unit), cal_done[unit]);
+      check($sformatf("unit %0d %0d phase strobes", unit, phase_strobes[unit]), phase_strobes[unit] == 6);
+      check($sformatf("unit %0d %0d gain strobes", unit, gain_strobes[unit]), gain_strobes[unit] == 6);
       check($sformatf("unit %0d phase %0d got %0d", unit, phase, cal_phase[unit]), int'(cal_phase[unit]) == phase);
       check($sformatf("unit %0d gain %0d got %0d", unit, gain, cal_gain[unit]), int'(cal_gain[unit]) == gain);
       check($sformatf("unit %0d phase dac", unit), phase_dac[unit] == cal_phase[unit]);
       check($sformatf("unit %0d gain dac", unit), gain_dac[unit] == cal_gain[unit]);
-      check($sformatf("unit %0d done in %0d cycles", unit, cycles_to_done[unit]), cycles_to_done[unit] <= 32);
+      check($sformatf("unit %0d done in cycle %0d", unit, cycles_to_done[unit]),
+            cycles_to_done[unit] >= 0 && cycles_to_done[unit] <= DoneCycle);
     end
     #(Period / 4) cal_en = 1'b0;
     repeat (3) @(posedge clk);
