@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -14,6 +15,8 @@ WANTED_HZ = LO1_HZ + LO2_HZ + IF_HZ
 IMAGE_HZ = LO1_HZ - LO2_HZ - IF_HZ
 CLOCK_EDGE = 50.5e-9  # first rising clock edge, mid-ramp
 CLOCK_PERIOD = 500e-9
+DONE_CYCLE = 26  # cal_done rises this many rising edges after the first that sees cal_en
+AFTER_DONE = 0.1e-6
 WINDOW = (600e-9, 800e-9)  # whole periods of every tone
 NEXT_WINDOW = (800e-9, 1000e-9)
 STATIC = kit.ROOT / "benches/static_logic.inc"
@@ -157,7 +160,8 @@ def irr_runs(setup, cases):
 
 def search(setup, name, drive):
     """The trim search on the whole chain; returns (phase code, gain code, time of cal_done)."""
-    stop = drive.cal_at + 34 * CLOCK_PERIOD
+    first_edge = math.floor((drive.cal_at - CLOCK_EDGE) / CLOCK_PERIOD) + 1
+    stop = CLOCK_EDGE + (first_edge + DONE_CYCLE) * CLOCK_PERIOD + AFTER_DONE
     level = (drive.vdd or setup.vdd) / 2
     probes = [f"cp{bit}" for bit in range(5, -1, -1)] + [f"cg{bit}" for bit in range(5, -1, -1)] + ["done"]
     control = (f"save {' '.join(f'v({probe})' for probe in probes)}\n"
