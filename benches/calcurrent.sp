@@ -1,4 +1,4 @@
-* Supply current in calibration mode, averaged over 3 us with the search running
+* Supply current in calibration mode, averaged over two bits of the phase search
 .include $ROOT/cells/weaver_core.sp
 .include $ROOT/benches/weaver_logic.inc
 .include $ROOT/benches/weaver_bench.inc
@@ -9,9 +9,14 @@
 * XSPICE would cut trtol to 1 for the whole circuit; the bridges have explicit edges.
 set xtrtol=7
 save i(vvdd) i(vdvdd) v(done)
-tran 0.1n 3.4u 0 0.1n
-meas tran ianalog avg i(vvdd) from=0.35u to=3.35u
-meas tran idigital avg i(vdvdd) from=0.35u to=3.35u
+tran 0.1n 5.07u 0 0.1n
+
+* SEARCH WINDOW
+* With cal_en at 0.3 us the phase search tries its first bit at 3.55 us. The window holds two whole
+* bits of 0.75 us, which are three whole clock cycles, with the strobes at 4.05 and 4.80 us (one on
+* each clock edge) and the decisions and DAC steps at 4.30 and 5.05 us.
+meas tran ianalog avg i(vvdd) from=3.56u to=5.06u
+meas tran idigital avg i(vdvdd) from=3.56u to=5.06u
 let idd = -1000 * (ianalog + idigital)
 echo "idd_ma = $&idd"
 
