@@ -38,22 +38,23 @@ module trim_cosim #(
 
   // PROGRESS
   // The counter counts from 0 in calibration cycle 1, moves at every rising edge while calibrating
-  // and stops one cycle after cal_done. $strobe prints the codes that the edge leaves, once every
-  // register has taken its value, and takes plain signals only. Each line starts with a newline,
-  // because ngspice ends its own "Reference value" status lines with a bare carriage return.
+  // and stops one cycle after cal_done. The delay of zero lets every register of the edge take its
+  // value first. Each line starts with a newline, because ngspice ends its own "Reference value"
+  // status lines with a bare carriage return, and is flushed, because ngspice's output to a file is
+  // buffered.
   logic [5:0] cycle_shown, done_cycle;
-  real done_us;
+  logic done_shown = 1'b0;
   assign cycle_shown = 6'(search.cycle) + 6'd1;
   assign done_cycle  = 6'(search.Done / 2 + 1);
 
-  always @(search.cycle or search.active)
-    if (search.active && search.cycle < done_cycle)
-      $strobe("\nprogress: cycle %0d of %0d, phase code %0d, gain code %0d", cycle_shown, done_cycle, phase_dac, gain_dac);
-
-  // The delay of zero puts this line after the last cycle's.
-  always @(posedge cal_done) begin
-    done_us = $realtime / 1000.0;
-    #0 $strobe("\nprogress: cal_done at %.4f us, phase code %0d, gain code %0d", done_us, cal_phase, cal_gain);
+  always @(search.cycle or search.active) begin
+    #0;
+    if (search.active && cycle_shown <= done_cycle)
+      $display("\nprogress: cycle %0d of %0d, phase code %0d, gain code %0d", cycle_shown, done_cycle, phase_dac, gain_dac);
+    if (cal_done && !done_shown)
+      $display("\nprogress: cal_done at %.4f us, phase code %0d, gain code %0d", $realtime / 1000.0, cal_phase, cal_gain);
+    done_shown = cal_done;
+    $fflush;
   end
 
 endmodule
