@@ -116,6 +116,7 @@ module tb_trim_sar;
       check($sformatf("unit %0d strobe %0d ns after an input change", unit, $time - input_changed),
             $time - input_changed >= Period);
       check($sformatf("unit %0d strobe during auto-zero", unit), az[unit] === 1'b0);
+      check($sformatf("unit %0d strobe outside calibration", unit), cal_en && !cal_done[unit]);
       if (sel[unit]) gain_strobes[unit]++;
       else begin
         phase_strobes[unit]++;
