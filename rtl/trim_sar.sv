@@ -27,14 +27,17 @@ module trim_sar #(
   // A step is half a clock cycle: step 2c is the rising edge that starts cycle c of the counter and
   // step 2c + 1 the falling edge inside it. Counter cycle 0 is calibration cycle 1, one cycle after
   // the first edge that sees cal_en, because of the synchroniser. A bit tried at step n is strobed at
-  // n + 2 after 500 ns of settling and decided at n + 3, where the next bit is tried. The error-path
-  // bench at ss_hot gives a t63 of 127 ns and 0.004 degree left of a 1 degree step after 500 ns.
-  // The auto-zero and sel steps must stay even, because those controls change on rising edges.
-  localparam int ZeroTheta  = 6;               // power-up, 2 us or more after cal_en
+  // n + 2 after 500 ns of settling and decided at n + 3, where the next bit is tried. The auto-zero
+  // and sel steps must stay even, because those controls change on rising edges.
+  // Figures from the schematic at ss_hot: the error-path bench gives a t63 of 127 ns and leaves
+  // 0.004 degree of a 1 degree step after 500 ns. A whole-chain run with cal_en at 0.3 us had the
+  // multiplier outputs at their level 0.3 us after cal_en and the b-node common mode within 0.1 mV
+  // of its final value 1 us after it, so the first auto-zero ends on a settled path.
+  localparam int ZeroTheta  = 2;               // power-up, 1 us or more after cal_en
   localparam int PhaseFirst = ZeroTheta + 4;   // 1 us of auto-zero, 7.9 t63
   localparam int ZeroDelta  = PhaseFirst + 18;
   localparam int GainFirst  = ZeroDelta + 4;   // 1 us of auto-zero, 7.9 t63
-  localparam int Done       = GainFirst + 18;  // last gain decision, start of calibration cycle 26
+  localparam int Done       = GainFirst + 18;  // last gain decision, start of calibration cycle 24
   localparam int LastCycle  = Done / 2 + 1;    // the count stops past Done, so no step comes twice
 
   logic [1:0] cal_sync;

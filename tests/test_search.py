@@ -25,24 +25,24 @@ class SearchRunTest(unittest.TestCase):
     def log(phase, gain, done=1.8):
         lines = [f"final_cp{bit} = {1.8 * (phase >> bit & 1):.4g}" for bit in range(6)]
         lines += [f"final_cg{bit} = {1.8 * (gain >> bit & 1):.4g}" for bit in range(6)]
-        return lines + [f"final_done = {done:.4g}", "done_at = 1.3551e-05"]
+        return lines + [f"final_done = {done:.4g}", "done_at = 1.2551e-05"]
 
     def test_stop_follows_cal_done(self):
-        # cal_en at 0.3 us is first seen by the edge at 0.5505 us; cal_done comes 26 edges later.
+        # cal_en at 0.3 us is first seen by the edge at 0.5505 us; cal_done comes 24 edges later.
         found, deck = self.search(self.log(41, 22))
         stop = float(re.search(r"(?m)^tran 0.1n (\S+)", deck)[1])
-        self.assertAlmostEqual(stop, 13.6505e-6, delta=1e-12)
+        self.assertAlmostEqual(stop, 12.6505e-6, delta=1e-12)
         self.assertLessEqual(stop, 14e-6)
         read_at = {float(value) for value in re.findall(r"find v\(\w+\) at=(\S+)", deck)}
         self.assertEqual(len(read_at), 1)
-        self.assertGreater(read_at.pop(), 13.5505e-6 + 50e-9)
+        self.assertGreater(read_at.pop(), 12.5505e-6 + 50e-9)
 
     def test_stop_moves_with_cal_en(self):
         _, early = self.search(self.log(41, 22), cal_at=40e-9)
         _, late = self.search(self.log(41, 22), cal_at=60e-9)
         stop = lambda deck: float(re.search(r"(?m)^tran 0.1n (\S+)", deck)[1])
-        self.assertAlmostEqual(stop(early), 13.1505e-6, delta=1e-12)
-        self.assertAlmostEqual(stop(late), 13.6505e-6, delta=1e-12)
+        self.assertAlmostEqual(stop(early), 12.1505e-6, delta=1e-12)
+        self.assertAlmostEqual(stop(late), 12.6505e-6, delta=1e-12)
 
     def test_codes_read_bit_by_bit(self):
         self.assertEqual(self.search(self.log(41, 22))[0][:2], (41, 22))
