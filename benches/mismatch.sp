@@ -37,7 +37,7 @@ xlogic clk rst_n cal_en cmp pc5 pc4 pc3 pc2 pc1 pc0 gc5 gc4 gc3 gc2 gc1 gc0
 * LO2 ERRORS FROM THE DAC CODES
 * The code bits are read as levels, not thresholds, so each step follows the 0.2 ns bridge edge.
 * The slope step after the search adds 1 degree to th2 and 0.1 dB to the Q2 amplitude.
-vstep step 0 pwl(0 0 13.81u 0 13.811u 1)
+vstep step 0 pwl(0 0 12.81u 0 12.811u 1)
 bth2 th2 0 v = ((32*v(ph5) + 16*v(ph4) + 8*v(ph3) + 4*v(ph2) + 2*v(ph1) + v(ph0)) / {vdd} - 32)
 + * {phase_lsb*3.14159265358979/180} + v(step) * {3.14159265358979/180}
 bg2 g2 0 v = pwr(10, -((32*v(gn5) + 16*v(gn4) + 8*v(gn3) + 4*v(gn2) + 2*v(gn1) + v(gn0)) / {vdd} - 32)
@@ -115,29 +115,29 @@ set xtrtol=7
 * steps of 0.05 degree and 0.02 dB then), at 60% of the time.
 save v(vdd) v(done) v(eth_p) v(eth_n) v(edl_p) v(edl_n)
 + v(cp5) v(cp4) v(cp3) v(cp2) v(cp1) v(cp0) v(cg5) v(cg4) v(cg3) v(cg2) v(cg1) v(cg0)
-tran 1n 14.11u 0 0.2n
+tran 1n 13.11u 0 0.2n
 
 * FOUND CODES
 let phase_word = (32*v(cp5) + 16*v(cp4) + 8*v(cp3) + 4*v(cp2) + 2*v(cp1) + v(cp0)) / v(vdd)
 let gain_word = (32*v(cg5) + 16*v(cg4) + 8*v(cg3) + 4*v(cg2) + 2*v(cg1) + v(cg0)) / v(vdd)
-meas tran phase_code find phase_word at=14.1u
-meas tran gain_code find gain_word at=14.1u
-meas tran vdd_level find v(vdd) at=14.1u
+meas tran phase_code find phase_word at=13.1u
+meas tran gain_code find gain_word at=13.1u
+meas tran vdd_level find v(vdd) at=13.1u
 let half = vdd_level / 2
 meas tran done_rise when v(done)=$&half rise=1 td=0.2u
 
 * MULTIPLIER OUTPUTS
-* Offsets over the last 200 ns of each auto-zero (2.55 to 3.55 us and 8.05 to 9.05 us). The codes
-* are final from 13.55 us, where the last gain decision and cal_done share an edge, so the windows
+* Offsets over the last 200 ns of each auto-zero (1.55 to 2.55 us and 7.05 to 8.05 us). The codes
+* are final from 12.55 us, where the last gain decision and cal_done share an edge, so the windows
 * before the step start 150 ns later. The 100 ns windows hold whole periods of every product.
 let eth = v(eth_p) - v(eth_n)
 let edl = v(edl_p) - v(edl_n)
-meas tran theta_zeroed avg eth from=3.34u to=3.54u
-meas tran delta_zeroed avg edl from=8.84u to=9.04u
-meas tran theta_before avg eth from=13.7u to=13.8u
-meas tran theta_after avg eth from=14.01u to=14.11u
-meas tran delta_before avg edl from=13.7u to=13.8u
-meas tran delta_after avg edl from=14.01u to=14.11u
+meas tran theta_zeroed avg eth from=2.34u to=2.54u
+meas tran delta_zeroed avg edl from=7.84u to=8.04u
+meas tran theta_before avg eth from=12.7u to=12.8u
+meas tran theta_after avg eth from=13.01u to=13.11u
+meas tran delta_before avg edl from=12.7u to=12.8u
+meas tran delta_after avg edl from=13.01u to=13.11u
 
 * FIGURES
 * Full scale is the output per radian or per unit of gain error, K a^2/2, which two in-phase b-node
