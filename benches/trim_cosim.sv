@@ -36,4 +36,25 @@ module trim_cosim #(
 
   assign drives = {phase_dac, gain_dac, cal_phase, cal_gain, cal_done, sel, az, az_theta, az_delta, strobe};
 
+  // PROGRESS
+  // The counter counts from 0 in calibration cycle 1, moves at every rising edge while calibrating
+  // and stops one cycle after cal_done. The delay of zero lets every register of the edge take its
+  // value first. Each line starts with a newline, because ngspice ends its own "Reference value"
+  // status lines with a bare carriage return, and is flushed, because ngspice's output to a file is
+  // buffered.
+  logic [5:0] cycle_shown, done_cycle;
+  logic done_shown = 1'b0;
+  assign cycle_shown = 6'(search.cycle) + 6'd1;
+  assign done_cycle  = 6'(search.Done / 2 + 1);
+
+  always @(search.cycle or search.active) begin
+    #0;
+    if (search.active && cycle_shown <= done_cycle)
+      $display("\nprogress: cycle %0d of %0d, phase code %0d, gain code %0d", cycle_shown, done_cycle, phase_dac, gain_dac);
+    if (cal_done && !done_shown)
+      $display("\nprogress: cal_done at %.4f us, phase code %0d, gain code %0d", $realtime / 1000.0, cal_phase, cal_gain);
+    done_shown = cal_done;
+    $fflush;
+  end
+
 endmodule
