@@ -9,7 +9,7 @@ CROSSED := ss_cold_1v98,ff_hot_1v62,ff_cold_1v62,ss_hot_low_rc,ff_hot_high_rc
 RTL := rtl/trim_sar.sv
 SENSE := -Ptrim_cosim.PHASE_KEEP=1 -Ptrim_cosim.GAIN_KEEP=1
 
-.PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep \
+.PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep image-step \
         errpath rfblocks lo2path review-r6 crossed cpu-record clean
 
 all: build
@@ -74,8 +74,9 @@ cpu-record:
 
 # RUNS
 # The main job runs the trim command itself, because signoff sim would also judge the model rows
-# that share its bench and exit 2 while the model is not built.
-trim: build
+# that share its bench and exit 2 while the model is not built. Like CI, it simulates the extracted
+# ML1 to ML4.
+trim: setup rtl layout
 	$(PYTHON) -m weaver.trim
 
 trim-minus3: rtl
@@ -83,6 +84,11 @@ trim-minus3: rtl
 
 trim-sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) trim_sweep --corner tt,ss_hot
+
+# One image run at 10 ps beside one at the trim bench's 20 ps, from the codes that the search found at
+# ss_cold, each with the IRR that it gives.
+image-step: build/extracted/ml_quad_merged.spice
+	$(SIGNOFF) sim $(CONFIG) image_step --corner ss_cold -j 2 --out build/image_step
 
 errpath:
 	$(SIGNOFF) sim $(CONFIG) errpath --corner tt

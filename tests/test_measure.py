@@ -47,6 +47,50 @@ class ToneTest(unittest.TestCase):
             measure.tone(self.time, self.signal(0.3, 0.0), 5e6, 200e-9, 400e-9)
 
 
+class ToneLessDriftTest(unittest.TestCase):
+    def setUp(self):
+        self.time = jittered_time(1000e-9, 0.02e-9)
+
+    def signal(self, amplitude, phase, slope):
+        t = self.time
+        return (0.9 + slope * t + amplitude * np.cos(2 * np.pi * 5e6 * t + phase) + 2e-6 * np.cos(2 * np.pi * 330e6 * t)
+                + 2e-6 * np.cos(2 * np.pi * 430e6 * t + 0.5))
+
+    def test_tone_beside_ramp(self):
+        value = self.signal(1e-4, 0.7, 5e1)  # 10 uV of ramp over the window
+        found = measure.tone_less_drift(self.time, value, 5e6, 600e-9, 800e-9)
+        self.assertAlmostEqual(abs(found), 1e-4, delta=2e-7)
+        self.assertAlmostEqual(np.angle(found), 0.7, delta=3e-3)
+        # the plain transform reads the ramp as a tone of several microvolts
+        self.assertGreater(abs(measure.tone(self.time, value, 5e6, 600e-9, 800e-9) - 1e-4 * np.exp(0.7j)), 2e-6)
+
+    def test_tone_beside_settling(self):
+        value = self.signal(1e-4, -2.0, 0.0) + 4e-4 * np.exp(-self.time / 480e-9)
+        found = measure.tone_less_drift(self.time, value, 5e6, 600e-9, 800e-9, order=3)
+        self.assertAlmostEqual(abs(found), 1e-4, delta=5e-7)
+        self.assertAlmostEqual(np.angle(found), -2.0, delta=5e-3)
+
+    def test_sign_of_tone_and_falling_ramp(self):
+        value = 2e-4 * np.sin(2 * np.pi * 5e6 * self.time) - 1e2 * self.time
+        found = measure.tone_less_drift(self.time, value, 5e6, 800e-9, 1000e-9)
+        self.assertAlmostEqual(found.real, 0.0, delta=5e-7)
+        self.assertAlmostEqual(found.imag, -2e-4, delta=5e-7)
+        negative = measure.tone_less_drift(self.time, -value, 5e6, 800e-9, 1000e-9)
+        self.assertAlmostEqual(negative.imag, 2e-4, delta=5e-7)
+
+    def test_missing_or_broken_input_fails(self):
+        value = self.signal(1e-4, 0.0, 0.0)
+        broken = value.copy()
+        broken[len(broken) // 2] = math.nan
+        for arguments in ((self.time, broken, 5e6, 600e-9, 800e-9), (self.time[:-5], value, 5e6, 600e-9, 800e-9),
+                          (self.time, value, 5e6, 900e-9, 1100e-9), (self.time, value, 5e6, 800e-9, 600e-9),
+                          (self.time, value, 5e6, 600e-9, 700e-9), (np.array([]), np.array([]), 5e6, 600e-9, 800e-9)):
+            with self.assertRaises(MeasureError):
+                measure.tone_less_drift(*arguments)
+        with self.assertRaises(MeasureError):
+            measure.tone_less_drift(self.time, value, 5e6, 600e-9, 800e-9, order=-1)
+
+
 class RejectionTest(unittest.TestCase):
     def test_known_ratio(self):
         self.assertAlmostEqual(measure.irr_db(0.5, 0.005), 40.0, places=9)
@@ -80,6 +124,34 @@ class RejectionLessOffTest(unittest.TestCase):
                                    (0.04, 1e-5, 1e-5)):
             with self.assertRaises(MeasureError):
                 measure.irr_less_off(wanted, image, off)
+
+
+class WindowSpreadTest(unittest.TestCase):
+    def test_largest_spread_in_both_orders(self):
+        self.assertAlmostEqual(measure.window_spread({"trimmed": (52.63, 52.59), "untrimmed": (31.6, 31.8)}, 0.3), 0.2, places=9)
+        self.assertAlmostEqual(measure.window_spread({"untrimmed": (31.8, 31.6), "trimmed": (52.59, 52.63)}, 0.3), 0.2, places=9)
+
+    def test_spread_beyond_limit_names_case_and_figures(self):
+        for pair in ((32.5, 30.9), (30.9, 32.5)):
+            with self.assertRaises(MeasureError) as caught:
+                measure.window_spread({"trimmed": (44.80, 44.81), "untrimmed": pair}, 0.3)
+            self.assertIn("untrimmed read", str(caught.exception))
+            self.assertIn("32.500", str(caught.exception))
+            self.assertIn("30.900", str(caught.exception))
+            self.assertNotIn("44.800", str(caught.exception))
+
+    def test_limit_is_a_bound_not_twice_it(self):
+        self.assertAlmostEqual(measure.window_spread({"trimmed": (45.0, 45.29)}, 0.3), 0.29, places=9)
+        with self.assertRaises(MeasureError):
+            measure.window_spread({"trimmed": (45.0, 45.31)}, 0.3)
+        with self.assertRaises(MeasureError):
+            measure.window_spread({"trimmed": (45.0, 45.16)}, 0.15)
+
+    def test_missing_or_broken_figures_fail(self):
+        for figures in ({}, {"trimmed": (45.0,)}, {"trimmed": (45.0, math.nan)}, {"trimmed": (None, 45.0)},
+                        {"trimmed": "45.0 45.1"}, {"trimmed": (45.0, 45.1, 45.2)}):
+            with self.assertRaises(MeasureError):
+                measure.window_spread(figures, 0.3)
 
 
 class SettlingTest(unittest.TestCase):

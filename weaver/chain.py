@@ -21,30 +21,58 @@ STATIC = kit.ROOT / "benches/static_logic.inc"
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
+EXTRACTED = {"ml_quad": kit.BUILD / "extracted/ml_quad_merged.spice"}  # made by make layout
+
+
 @dataclass
 class Setup:
-    """Where a run finds its models and cells: signoff's header and netlist, or the kit and cells/ by hand."""
+    """Where a run finds its models and cells: signoff's header and netlist, or the kit, the extracted
+    blocks and cells/ by hand. sources gives the file each block came from."""
 
     folder: Path
     header: str
     netlist: str
     vdd: float
     corner: str
+    sources: dict = field(default_factory=dict)
 
     @classmethod
     def from_environment(cls, name):
         if "SIGNOFF_DIR" in os.environ:
             folder = Path(os.environ["SIGNOFF_DIR"])
-            return cls(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
-                       os.environ.get("SIGNOFF_CORNER", "tt"))
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            return cls(folder, os.environ["SIGNOFF_HEADER"], netlist, float(os.environ["SIGNOFF_VDD"]),
+                       os.environ.get("SIGNOFF_CORNER", "tt"), signoff_sources(Path(netlist)))
         corner = os.environ.get("WEAVER_CORNER", "tt")
+        missing = [str(path) for path in EXTRACTED.values() if not path.is_file()]
+        if missing:
+            raise FileNotFoundError(f"{', '.join(missing)} is missing: run 'make layout' first")
         folder = kit.BUILD / name / corner
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(kit.header(corner))
-        cells = [path for path in sorted((kit.ROOT / "cells").glob("*.sp")) if path.stem != "weaver_core"]
+        sources = {path.stem: path for path in sorted((kit.ROOT / "cells").glob("*.sp")) if path.stem != "weaver_core"}
+        sources.update(EXTRACTED)
         std = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STD_CELLS)
-        (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in [*cells, std]))
-        return cls(folder, str(folder / "header.spice"), str(folder / "cells.spice"), kit.CORNERS[corner][1], corner)
+        (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in [*sources.values(), std]))
+        return cls(folder, str(folder / "header.spice"), str(folder / "cells.spice"), kit.CORNERS[corner][1], corner,
+                   {block: f"{path} ({'layout, extracted by make layout' if block in EXTRACTED else 'schematic'})" for block, path in sources.items()})
+
+
+def signoff_sources(netlist):
+    """Each block of signoff's one-file netlist, as extracted layout or schematic. signoff heads an
+    extracted block with the line "* NAME, extracted by ..."."""
+    if not netlist.is_file():
+        raise FileNotFoundError(f"signoff's netlist {netlist} is missing")
+    blocks = {path.stem for path in (kit.ROOT / "cells").glob("*.sp")} - {"weaver_core"}
+    found, extracted = {}, {}
+    for line in netlist.read_text().split("\n"):
+        if match := re.match(r"\*\s*(\S+), (extracted by .*)", line):
+            extracted[match[1].lower()] = match[2].strip()
+        elif match := re.match(r"(?i)\.subckt\s+(\S+)", line):
+            block = match[1].lower()
+            if block in blocks:
+                found.setdefault(block, f"{netlist} ({'layout, ' + extracted[block] if block in extracted else 'schematic'})")
+    return found
 
 
 @dataclass
@@ -113,18 +141,18 @@ def values(log):
     return found
 
 
-def output_tones(setup, name, drive, windows, frequency=IF_HZ):
-    """Complex amplitude of if_p - if_n at one frequency over each window.
+WANTED_STEP = 0.1e-9
+IMAGE_STEP = 20e-12
+
+
+def output_tones(setup, name, drive, windows, step, frequency=IF_HZ):
+    """Complex amplitude of if_p - if_n at one frequency over each window, from a run with steps of at most step.
 
     The static pins reach the code drivers directly, so the codes are present at the operating point
     and only the RF tone's own start settles in the run."""
     table_path = setup.folder / f"{name}.dat"
-    # The image output of a trimmed chain lies near 1e-4 V. With steps of up to 0.1 ns the I and Q
-    # paths take different integration errors from the 380 MHz products, and the image read 5 dB high
-    # at tt, at reltol 1e-4 too. Steps of 20 ps at most give the image of 10 ps steps within 1 %.
-    step = "20p" if drive.precise else "0.1n"
     control = (f"set wr_singlescale\nset wr_vecnames\nsave {' '.join(drive.saves)}\n"
-               f"tran {step} {drive.stop:.6g} 0 {step}\nwrdata {table_path.name} {' '.join(drive.saves)}")
+               f"tran {step:.4g} {drive.stop:.6g} 0 {step:.4g}\nwrdata {table_path.name} {' '.join(drive.saves)}")
     run(setup, name, deck(setup, drive, name, control, logic=STATIC))
     table = measure.read_table(table_path, drive.saves)
     difference = table["v(if_p)"] - table["v(if_n)"]
@@ -138,15 +166,18 @@ def irr_runs(setup, cases):
     over microseconds. An RF-off run of the same codes holds exactly that drift, so its output is
     subtracted from the 435 and 325 MHz runs of a precise case before their ratio is taken. A case
     that is not precise (the image near 30 dB down) takes no RF-off run, because that drift is 1e-5 V
-    against an image of 1e-3 V, and an RF-off run at 0.1 ns steps holds more integration error than
-    drift."""
+    against an image of 1e-3 V."""
+    # With steps of up to 0.1 ns the I and Q paths take different integration errors from the 380 MHz
+    # products. A trimmed image near 1e-4 V read 5 dB high at tt, at reltol 1e-4 too, and the two
+    # windows of an untrimmed image read 32.5 and 30.9 dB. Every image and RF-off run therefore takes
+    # steps of at most 20 ps, which gave a trimmed image within 1 % of 10 ps steps at tt. The wanted
+    # output lies 40 dB or more above that error.
+    steps = {"wanted": WANTED_STEP, "image": IMAGE_STEP, "off": IMAGE_STEP}
     tones = {"wanted": WANTED_HZ, "image": IMAGE_HZ, "off": 0.0}
-    # The wanted output is 40 dB or more above the integration error, so only the image and RF-off
-    # runs of a precise case take the shorter steps.
-    runs = [(name, tone_name, Drive(**{**drive.__dict__, "rf_hz": frequency, "precise": drive.precise and tone_name != "wanted"}))
+    runs = [(name, tone_name, Drive(**{**drive.__dict__, "rf_hz": frequency}))
             for name, drive in cases.items() for tone_name, frequency in tones.items() if drive.precise or tone_name != "off"]
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {(name, tone_name): pool.submit(output_tones, setup, f"{name}_{tone_name}", drive, (WINDOW, NEXT_WINDOW))
+        futures = {(name, tone_name): pool.submit(output_tones, setup, f"{name}_{tone_name}", drive, (WINDOW, NEXT_WINDOW), steps[tone_name])
                    for name, tone_name, drive in runs}
         found = {key: future.result() for key, future in futures.items()}
     none = (0.0, 0.0)

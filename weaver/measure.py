@@ -54,6 +54,37 @@ def tone(time, value, frequency, start, stop):
     return 2 * np.trapezoid(product, grid) / (stop - start)
 
 
+def tone_less_drift(time, value, frequency, start, stop, order=2):
+    """Complex peak amplitude of one tone, as tone() gives it, from a least-squares fit over the window of
+    that tone and a polynomial of the given order in time, which takes up a slow drift."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not (isinstance(order, int) and 0 <= order <= 5):
+        raise MeasureError(f"drift order {order!r} is not 0 to 5")
+    if time.size < 2 or time.shape != value.shape or np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise steadily beside one value a time point")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError("a value is not finite")
+    if not stop > start or (stop - start) * frequency < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds less than one period of {frequency:g} Hz")
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    if grid.size < 2 * order + 8:
+        raise MeasureError(f"{grid.size} time points are too few for the fit")
+
+    # Trapezoid weights make the fit one over time, not over time points, because the steps vary.
+    widths = np.diff(grid)
+    weights = np.sqrt(np.concatenate(([widths[0]], widths[:-1] + widths[1:], [widths[-1]])) / 2)
+    angle = 2 * np.pi * frequency * grid
+    middle, half = (start + stop) / 2, (stop - start) / 2
+    columns = [np.cos(angle), np.sin(angle)] + [((grid - middle) / half) ** power for power in range(order + 1)]
+    basis = np.stack(columns, axis=1)
+    solution = np.linalg.lstsq(basis * weights[:, None], samples * weights, rcond=None)[0]
+    return complex(solution[0], -solution[1])
+
+
 def irr_db(wanted, image):
     """Image rejection from the output amplitudes of the wanted and the image run."""
     for name, amplitude in (("wanted", wanted), ("image", image)):
@@ -70,6 +101,25 @@ def irr_less_off(wanted, image, off):
         if not (isinstance(amplitude, (int, float, complex, np.number)) and math.isfinite(abs(amplitude))):
             raise MeasureError(f"the {name} amplitude {amplitude!r} is not a finite number")
     return irr_db(wanted - off, image - off)
+
+
+def window_spread(figures, limit):
+    """Largest difference between the two window figures of any case, from {case: (first, second)}.
+
+    Raises MeasureError naming every case whose windows differ by more than limit, with both figures."""
+    if not figures:
+        raise MeasureError("no case to compare")
+    spreads, apart = {}, []
+    for case, pair in figures.items():
+        if not (isinstance(pair, (tuple, list)) and len(pair) == 2
+                and all(isinstance(figure, (int, float, np.floating)) and math.isfinite(figure) for figure in pair)):
+            raise MeasureError(f"case {case}: {pair!r} is not two finite figures")
+        spreads[case] = abs(pair[0] - pair[1])
+        if spreads[case] > limit:
+            apart.append(f"{case} read {pair[0]:.3f} and {pair[1]:.3f} dB")
+    if apart:
+        raise MeasureError(f"the two windows differ by more than {limit:g} dB: {'; '.join(apart)}")
+    return max(spreads.values())
 
 
 def settling_time(time, value, start, share=0.02):

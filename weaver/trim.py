@@ -1,8 +1,12 @@
 import argparse
+import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from . import chain
+from . import chain, measure
+
+WINDOW_AGREEMENT_DB = 0.3  # IRR of the two adjacent windows
 
 
 def cpu_seconds():
@@ -14,28 +18,85 @@ def progress(text):
     print(text, file=sys.stderr, flush=True)
 
 
+def picoseconds(step):
+    return f"{step * 1e12:.0f} ps"
+
+
+def search_step(setup, name):
+    """The maximum step of the search run, read back from its deck."""
+    found = re.search(r"(?m)^\s*tran\s+(\S+)", (setup.folder / f"{name}.sp").read_text())
+    return found[1] if found else "unknown"
+
+
+def step_check(setup, phase, gain, errors):
+    """One image run at half the image step beside one at the image step, from static codes, with the
+    wanted and RF-off runs that give each its IRR."""
+    fine = chain.IMAGE_STEP / 2
+    runs = {  # longest first, two at once
+        "image_fine": (chain.IMAGE_HZ, fine),
+        "image": (chain.IMAGE_HZ, chain.IMAGE_STEP),
+        "off": (0.0, chain.IMAGE_STEP),
+        "wanted": (chain.WANTED_HZ, chain.WANTED_STEP),
+    }
+    progress(f"codes {phase} and {gain} at {setup.corner}: 325 MHz at {picoseconds(fine)} and {picoseconds(chain.IMAGE_STEP)}, "
+             f"RF off at {picoseconds(chain.IMAGE_STEP)}, 435 MHz at {picoseconds(chain.WANTED_STEP)}, two runs at once")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(chain.output_tones, setup, f"step_{name}",
+                                     chain.Drive(rf_hz=frequency, phase_code=phase, gain_code=gain, precise=True, **errors),
+                                     (chain.WINDOW, chain.NEXT_WINDOW), step)
+                   for name, (frequency, step) in runs.items()}
+        tones = {name: future.result() for name, future in futures.items()}
+
+    wanted, off = tones["wanted"], tones["off"]
+    for name, step in (("image", chain.IMAGE_STEP), ("image_fine", fine)):
+        label = f"{step * 1e12:.0f}ps"
+        for window, suffix in ((0, ""), (1, "_next")):
+            print(f"image_{label}{suffix}_uv = {abs(tones[name][window]) * 1e6:.4f}")
+            print(f"image_{label}_less_off{suffix}_uv = {abs(tones[name][window] - off[window]) * 1e6:.4f}")
+            print(f"irr_{label}{suffix}_db = {measure.irr_less_off(wanted[window], tones[name][window], off[window]):.3f}")
+    for window, suffix in ((0, ""), (1, "_next")):
+        change = abs(tones["image"][window] - off[window]) / abs(tones["image_fine"][window] - off[window]) - 1
+        print(f"image_step_change{suffix}_pct = {100 * change:.3f}")
+    print(f"off_uv = {abs(off[0]) * 1e6:.4f}")
+    print(f"wanted_mv = {abs(wanted[0]) * 1e3:.4f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="weaver.trim", description="Trim search on the whole chain, then IRR from its codes.")
     parser.add_argument("--lo1-phase", type=float, default=3.0, help="LO1 I/Q phase error, degrees")
     parser.add_argument("--lo1-gain", type=float, default=0.5, help="LO1 I/Q gain error, dB")
     parser.add_argument("--name", default="trim")
+    parser.add_argument("--step-check", type=int, nargs=2, metavar=("PHASE", "GAIN"),
+                        help="in place of the search, image runs at the image step and at half of it from these codes")
     options = parser.parse_args(argv)
     setup = chain.Setup.from_environment(options.name)
     errors = {"lo1_phase_deg": options.lo1_phase, "lo1_gain_db": options.lo1_gain}
 
-    progress(f"search on the whole chain at {setup.corner}, in {setup.folder} (60 to 75 CPU-minutes on a loaded 8-core machine)")
+    progress(f"netlists at {setup.corner}, runs in {setup.folder}:")
+    for block, source in setup.sources.items():
+        progress(f"  {block}: {source}")
+    if options.step_check:
+        return step_check(setup, *options.step_check, errors)
+
+    # SEARCH
+    progress(f"search on the whole chain at {setup.corner}")
     phase, gain, done_at = chain.search(setup, "search", chain.Drive(cal_at=0.3e-6, **errors))
     print(f"trim_phase_code = {phase}")
     print(f"trim_gain_code = {gain}")
     print(f"cal_done_us = {done_at * 1e6:.4f}")
     print(f"search_cpu_s = {cpu_seconds():.1f}")
 
+    # IRR FROM THE CODES
     cases = {"trimmed": chain.Drive(phase_code=phase, gain_code=gain, precise=True, **errors), "untrimmed": chain.Drive(**errors)}
     at_typical = setup.corner == "tt" and abs(setup.vdd - 1.8) < 1e-6
     if at_typical:
         cases["trimmed_1v62"] = chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, precise=True, **errors)
     runs = sum(3 if case.precise else 2 for case in cases.values())
-    progress(f"codes {phase} and {gain}; {runs} IRR runs side by side, at 435 and 325 MHz and, for trimmed codes, with the RF port off")
+    progress(f"search done with steps of at most {search_step(setup, 'search')}, codes {phase} and {gain}; {runs} IRR runs "
+             f"({', '.join(cases)}): 435 MHz at {picoseconds(chain.WANTED_STEP)}, 325 MHz at {picoseconds(chain.IMAGE_STEP)}, "
+             f"and RF off at {picoseconds(chain.IMAGE_STEP)} for trimmed codes")
     found = chain.irr_runs(setup, cases)
     print(f"irr_trimmed_db = {found['trimmed'][0]:.3f}")
     print(f"irr_trimmed_next_db = {found['trimmed'][1]:.3f}")
@@ -43,8 +104,17 @@ def main(argv=None):
     print(f"irr_untrimmed_next_db = {found['untrimmed'][1]:.3f}")
     if at_typical:
         print(f"irr_trimmed_1v62_db = {found['trimmed_1v62'][0]:.3f}")
+        print(f"irr_trimmed_1v62_next_db = {found['trimmed_1v62'][1]:.3f}")
         print(f"irr_drop_1v62_db = {found['trimmed'][0] - found['trimmed_1v62'][0]:.3f}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
+
+    # The figures above are printed first, so that a failed comparison still shows them.
+    try:
+        spread = measure.window_spread(found, WINDOW_AGREEMENT_DB)
+    except measure.MeasureError as error:
+        print(f"weaver.trim: at {setup.corner}, {error}", file=sys.stderr)
+        return 1
+    print(f"irr_window_spread_db = {spread:.3f}")
     return 0
 
 
