@@ -71,7 +71,11 @@ def main(argv=None):
     parser.add_argument("--step-check", type=int, nargs=2, metavar=("PHASE", "GAIN"),
                         help="in place of the search, image runs at the image step and at half of it from these codes")
     options = parser.parse_args(argv)
-    setup = chain.Setup.from_environment(options.name)
+    try:
+        setup = chain.Setup.from_environment(options.name)
+    except FileNotFoundError as error:
+        print(f"weaver.trim: {error}", file=sys.stderr)
+        return 1
     errors = {"lo1_phase_deg": options.lo1_phase, "lo1_gain_db": options.lo1_gain}
 
     progress(f"netlists at {setup.corner}, runs in {setup.folder}:")
