@@ -28,6 +28,13 @@ def search_step(setup, name):
     return found[1] if found else "unknown"
 
 
+def fitted_tones(setup, name, windows):
+    """The IF tone of one run over each window, fitted beside a slow drift in place of an RF-off run."""
+    table = measure.read_table(setup.folder / f"{name}.dat", ["v(if_p)", "v(if_n)"])
+    difference = table["v(if_p)"] - table["v(if_n)"]
+    return [measure.tone_less_drift(table["scale"], difference, chain.IF_HZ, start, stop) for start, stop in windows]
+
+
 def step_check(setup, phase, gain, errors):
     """One image run at half the image step beside one at the image step, from static codes, with the
     wanted and RF-off runs that give each its IRR."""
@@ -57,6 +64,15 @@ def step_check(setup, phase, gain, errors):
     for window, suffix in ((0, ""), (1, "_next")):
         change = abs(tones["image"][window] - off[window]) / abs(tones["image_fine"][window] - off[window]) - 1
         print(f"image_step_change{suffix}_pct = {100 * change:.3f}")
+
+    # The fit of tone and drift is printed for comparison only. The output's other tones (30, 230 and
+    # 430 MHz, near 0.5 mV at ss_cold) leak into a polynomial over one period of the IF. With codes 40
+    # and 32 at tt and 40 and 33 at ss_cold the fit read IRR 4.9 and 4.5 dB below the RF-off figure,
+    # so the trim bench keeps its RF-off runs.
+    windows = (chain.WINDOW, chain.NEXT_WINDOW)
+    wanted_fit, image_fit = fitted_tones(setup, "step_wanted", windows), fitted_tones(setup, "step_image", windows)
+    for window, suffix in ((0, ""), (1, "_next")):
+        print(f"irr_fit_20ps{suffix}_db = {measure.irr_db(wanted_fit[window], image_fit[window]):.3f}")
     print(f"off_uv = {abs(off[0]) * 1e6:.4f}")
     print(f"wanted_mv = {abs(wanted[0]) * 1e3:.4f}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
