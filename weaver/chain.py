@@ -170,8 +170,8 @@ def irr_runs(setup, cases):
     # With steps of up to 0.1 ns the I and Q paths take different integration errors from the 380 MHz
     # products. A trimmed image near 1e-4 V read 5 dB high at tt, at reltol 1e-4 too, and the two
     # windows of an untrimmed image read 32.5 and 30.9 dB. Every image and RF-off run therefore takes
-    # steps of at most 20 ps, which gave a trimmed image within 1 % of 10 ps steps at tt. The wanted
-    # output lies 40 dB or more above that error.
+    # steps of at most 20 ps, which gave a trimmed image within 1 % of 10 ps steps at tt and within
+    # 0.1 % at ss_cold. The wanted output lies 40 dB or more above that error.
     steps = {"wanted": WANTED_STEP, "image": IMAGE_STEP, "off": IMAGE_STEP}
     tones = {"wanted": WANTED_HZ, "image": IMAGE_HZ, "off": 0.0}
     runs = [(name, tone_name, Drive(**{**drive.__dict__, "rf_hz": frequency}))
