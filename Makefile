@@ -19,7 +19,7 @@ JOBS := $(shell expr $(CORES) - $(SPARE))
 export WEAVER_CORE_POOL := $(CURDIR)/build/cores
 export WEAVER_SPARE_CORES := $(SPARE)
 
-.PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep \
+.PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep image-step \
         errpath rfblocks lo2path review-r6 crossed cpu-record clean
 
 all: build
@@ -44,6 +44,7 @@ layout: build/layout/ml_quad.gds build/extracted/ml_quad_merged.spice
 
 # Magic keeps going after a Tcl error in batch mode, so the GDS is removed first and must reappear.
 build/layout/ml_quad.gds: layout/ml_quad.tcl cells/ml_quad.sp
+	mkdir -p $(@D)
 	rm -f $@
 	$(MAGIC) layout/ml_quad.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@test -s $@ || (tail -20 build/layout.log; echo "the layout script wrote no $@"; exit 1)
@@ -84,15 +85,21 @@ cpu-record:
 
 # RUNS
 # The main job runs the trim command itself, because signoff sim would also judge the model rows
-# that share its bench and exit 2 while the model is not built.
-trim: build
-	$(PYTHON) -m weaver.trim
+# that share its bench and exit 2 while the model is not built. Like CI, it simulates the extracted
+# ML1 to ML4.
+trim: setup rtl layout
+	WEAVER_SPARE_CORES=$(shell expr $(CORES) - 1) $(PYTHON) -m weaver.trim
 
 trim-minus3: rtl
 	$(SIGNOFF) sim $(CONFIG) trim_minus3 --corner ss_hot -j $(JOBS)
 
 trim-sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) trim_sweep --corner tt,ss_hot -j $(JOBS)
+
+# One image run at 10 ps beside one at the trim bench's 20 ps, from the codes that the search found at
+# ss_cold, each with the IRR that it gives.
+image-step: build/extracted/ml_quad_merged.spice
+	$(SIGNOFF) sim $(CONFIG) image_step --corner ss_cold -j $(JOBS) --out build/image_step
 
 errpath:
 	$(SIGNOFF) sim $(CONFIG) errpath --corner tt -j $(JOBS)

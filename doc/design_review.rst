@@ -31,10 +31,18 @@ its failing case, its severity, the fix and the test or run that covers it here.
      - Trial and strobe on one edge: the flip-flop takes the previous decision, and a target of 18
        trims to 32 or 15 (31 dB).
      - serious
-     - Two cycles a bit, strobe at the rising edge after 500 ns of settling, answer taken on the
-       falling edge 250 ns later, comparator ignored during auto-zero, cal_done by cycle 32.
+     - Each bit is tried at one clock edge, strobed 500 ns later and decided on the opposite edge
+       250 ns after the strobe, where the next bit is tried, so a bit takes 1.5 cycles and the strobes
+       fall on rising and falling edges in turn. The comparator is ignored during auto-zero.
+       cal_done rises at the start of calibration cycle 24 (12.55 us after cal_en), against the
+       cycle 26 that the plan allows. The first chain took two cycles a bit and 32 cycles.
      - ``make test-logic``: Icarus bench of the search against comparators that answer X for 5 ns
-       after each strobe, all 64 targets, both senses of the comparator, in CI.
+       after each strobe and during auto-zero, all 64 targets in both senses of the comparator, in
+       CI. It also checks that every strobe comes 500 ns or more after the last change of a code,
+       sel or auto-zero, that no code changes during a strobe or less than 250 ns after it, six
+       strobes a trim, the gain code at 32 during the phase bits and cal_done by cycle 26. Wrong
+       schedules applied to a copy of the RTL by hand (250 ns of settling, the answer taken on the
+       strobe's own edge, a seventh strobe, a late cal_done) each gave 128 or more failures.
    * - R3 offset
      - A 0.2 % full-scale multiplier offset alone is 0.28 degree against the 0.25 degree row.
      - serious

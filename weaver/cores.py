@@ -36,6 +36,11 @@ def pool():
     return (Path(os.environ[POOL]) if count else None), count
 
 
+def own_taken():
+    """Whether a run of this process holds the process's own core."""
+    return _own.locked()
+
+
 def _try_spare(folder, count):
     folder.mkdir(parents=True, exist_ok=True)
     for index in range(count):

@@ -75,3 +75,13 @@ def ngspice(deck, folder, name="deck", timeout=3600):
     if code != 0 or bad:
         raise RuntimeError(f"ngspice failed on {path}: {(bad or ['exit code ' + str(code)])[0].strip()}")
     return log
+
+
+def run_cpu(folder, name):
+    """CPU seconds of the last run of that name in a folder's run record."""
+    table = Path(folder) / RUNS
+    rows = [line.split("\t") for line in table.read_text().splitlines()] if table.is_file() else []
+    found = [float(row[3]) for row in rows if len(row) == 4 and row[0] == name]
+    if not found:
+        raise RuntimeError(f"{table} has no run named {name}")
+    return found[-1]
