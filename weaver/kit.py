@@ -11,28 +11,33 @@ from . import cores
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 
-CORNERS = {
-    "tt": ("tt", 1.80, 27),
-    "ss_cold": ("ss", 1.62, -20),
-    "ss_hot": ("ss", 1.62, 85),
-    "ff_hot": ("ff", 1.98, 85),
+CORNERS = {  # process, supply, temperature, resistors and capacitors
+    "tt": ("tt", 1.80, 27, "typical"),
+    "ss_cold": ("ss", 1.62, -20, "high"),
+    "ss_hot": ("ss", 1.62, 85, "high"),
+    "ff_hot": ("ff", 1.98, 85, "low"),
 }
+PARAMETERS = {"typical": "nom", "high": "high", "low": "low"}
 
 
-def models_line(process):
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not lib.exists():
-        raise FileNotFoundError(f"kit models not found at {lib}")
-    return f".lib {lib} {process}"
+def models(process, rc="typical"):
+    """The kit's combined models of one process corner with its resistor and capacitor corner, as signoff loads them."""
+    combined = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
+    if not combined.is_dir():
+        raise FileNotFoundError(f"kit models not found at {combined}")
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{PARAMETERS[rc]}.spice",
+             f"continuous/parameters_cap_{PARAMETERS[rc]}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{rc}__cap_{rc}.spice", f"rescap/res_{rc}__cap_{rc}__lin.spice"]
+    switches = "".join(f".param {name}={value}\n" for name, value in
+                       (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1), ("process_mc_factor", 1), ("mismatch_factor", 1)))
+    return switches + "".join(f".include {combined / name}\n" for name in files)
 
 
 def header(corner="tt"):
-    process, vdd, temp = CORNERS[corner]
-    return f"{models_line(process)}\n.temp {temp}\n.param vdd={vdd}\n"
-
-
-RUNS = "runs.tsv"  # name, start and end in seconds since boot, CPU seconds: one line a run
-_record = threading.Lock()
+    process, vdd, temp, rc = CORNERS[corner]
+    return f"{models(process, rc)}.temp {temp}\n.param vdd={vdd}\n"
 
 
 def ngspice(deck, folder, name="deck", timeout=3600):
