@@ -40,6 +40,10 @@ def header(corner="tt"):
     return f"{models(process, rc)}.temp {temp}\n.param vdd={vdd}\n"
 
 
+RUNS = "runs.tsv"  # name, start and end in seconds since boot, CPU seconds: one line a run
+_record = threading.Lock()
+
+
 def ngspice(deck, folder, name="deck", timeout=3600):
     """Run a deck in batch mode with one thread on a core of its own; returns the log text. A failed run raises.
 
