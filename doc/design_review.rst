@@ -195,3 +195,85 @@ own runs. Each names the run that covers it now, and what is still open.
      - Open, in ``signoff/pending``. The whole-chain search needs about 237,000 time points for its
        17 us at 10 to 14 ms each. By hand on commit c04608a with the machine loaded, the search took
        56 CPU-minutes at tt and 66 at ss_hot, and the ss_hot bench 102. CI figures are in the README.
+
+
+The chain with ML1 to ML4 extracted was read in the same way, on its circuits, its benches and where
+the search spends its time. Each finding below names the run that covers it now, or says that it is
+open and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18 gain error
+     - The LO1 limiter removes the 0.5 dB LO1 amplitude error, so the whole-chain trim never meets a
+       gain error and returns gain code 32 or 33 at every corner.
+     - moderate
+     - A trim case whose gain error reaches the IF, such as LO2 Q 0.4 dB low and 1.5 degrees early.
+     - Open, in ``signoff/pending`` (``review_r18``). No such case has been run yet.
+   * - R19 ss_cold margin
+     - ss_cold trims to 44.8 dB with no mismatch, and the measured random terms leave a yield of 93
+       to 96 % before comparator noise.
+     - serious
+     - Trimmed IRR of 50 dB at every corner with no mismatch, and one RF series switch for both
+       paths.
+     - Open, in ``signoff/pending`` (``review_r19``).
+   * - R20 layout frequency
+     - The layout row judges ML1 to ML4 at 5 MHz, where the calibration reads them at 330 and
+       430 MHz (0.21 degree of spread there). Block benches take an ideal 20 uA bias.
+     - moderate
+     - Rows on the spread at 330 and 430 MHz, and block benches fed from the bias cell.
+     - Open, in ``signoff/pending`` (``review_r20``).
+   * - R21 untrimmed step
+     - Untrimmed image runs at 0.1 ns steps read 32.5 and 30.9 dB over the two windows.
+     - serious
+     - Every image and RF-off run takes steps of at most 20 ps.
+     - The trim bench in CI fails when the two windows of any case differ by more than 0.3 dB
+       (R22). Untrimmed at 20 ps, run by hand with ML1 to ML4 extracted: 31.859 and 31.859 dB at
+       tt, 31.924 and 31.899 dB at ss_cold.
+   * - R22 window check
+     - The second window was printed but gated nothing, and the 20 ps step was checked at tt only.
+     - moderate
+     - The trim command exits with an error, after printing its figures, when the two windows of
+       any of its cases differ by more than 0.3 dB.
+     - ``make image-step``: at codes 40 and 33 at ss_cold (``signoff sim`` of the image_step bench,
+       extracted ML1 to ML4) the image less its RF-off partner read 261.73 and 261.51 uV at 20 ps
+       and 261.55 and 261.40 uV at 10 ps, so the IRR read 44.796 and 44.827 dB against 44.802 and
+       44.831 dB. A least-squares fit of the 5 MHz tone and a slow drift in place of the RF-off run
+       was tried on the same runs and read 40.3 to 40.4 dB at ss_cold and 52.4 to 52.5 dB at tt
+       (first-order drift) against 44.8 and 52.6 dB, because the 30 to 430 MHz products leak into
+       a drift fitted over one IF period, so the RF-off runs stay.
+   * - R23 calibration current
+     - ``calcurrent`` averaged 0.35 to 3.35 us, before the first strobe.
+     - moderate
+     - The average is taken from 2.56 to 4.06 us, two bits of the phase search that hold a strobe on
+       each clock edge (3.05 and 3.80 us) and two DAC steps (3.30 and 4.05 us).
+     - ``calcurrent`` at tt in CI: 7.4497 mA (``signoff sim`` at tt before CI), 7.4305 mA over the
+       old window.
+   * - R24 error-path corner
+     - At ss_hot the path from multiplier to comparator has its corner at 1.96 MHz, and ``err_lpf``
+       counts on 37 fF at the comparator input where the first stage gives near 150 fF.
+     - moderate
+     - Size the low-pass for its real load, so the path has its 3 MHz corner at tt.
+     - Open, in ``signoff/pending`` (``review_r24``). ``make errpath`` at ss_hot gives 1.96 MHz and
+       a t63 of 127 ns, and 0.004 degree of a 1 degree step is left after 500 ns.
+R25_ROW
+   * - R26 cores and schedule
+     - CI started up to about 30 ngspice runs on 8 cores, and one search took 129 and 219
+       CPU-seconds under different loads. The searches took 62 to 73 CPU-minutes each.
+     - serious
+     - signoff runs with ``-j`` of three quarters of the machine's cores (``nproc``), and a command
+       bench runs its first ngspice on its own job and any further run at the same time on a spare
+       core, a file lock of the quarter kept back (``weaver.cores``). The trim bench starts its
+       untrimmed runs on spare cores while the search runs. One bit every 1.5 cycles and a 1 us
+       power-up bring cal_done from 16.56 to 12.55 us after the start, and the search stops 0.1 us
+       after it, at 12.65 us.
+     - ``make cpu-record`` after the signoff run of CI prints each bench's CPU time, the most
+       ngspice runs at once against the cores (it fails above them) and the search's CPU-seconds
+       for each simulated microsecond at each corner. The README keeps the figures of the run that
+       landed.
