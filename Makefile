@@ -10,7 +10,7 @@ RTL := rtl/trim_sar.sv
 SENSE := -Ptrim_cosim.PHASE_KEEP=1 -Ptrim_cosim.GAIN_KEEP=1
 
 .PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep \
-        errpath rfblocks lo2path review-r6 crossed cpu-record clean
+        search-step errpath rfblocks lo2path review-r6 crossed cpu-record clean
 
 all: build
 
@@ -83,6 +83,11 @@ trim-minus3: rtl
 
 trim-sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) trim_sweep --corner tt,ss_hot
+
+# Detector error of the search's time step against 10 ps steps; each corner runs its own simulations
+# one at a time.
+search-step: rtl
+	$(SIGNOFF) sim $(CONFIG) search_step --corner tt,ss_hot -j 2 --out build/search_step
 
 errpath:
 	$(SIGNOFF) sim $(CONFIG) errpath --corner tt

@@ -2,6 +2,7 @@
 * Defaults; a deck sets its own values after this include.
 .param rf_hz=435Meg rf_volts=0.01 lo1_phase=3 lo1_gain=0.5
 .param phase_code=32 gain_code=32 cal_at=1 logic_lag=0
+.param lo2_gain=0
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -23,10 +24,11 @@ rlo1qp lo1_qp_source lo1_qp 50
 rlo1qn lo1_qn_source lo1_qn 50
 
 * LO2
+* lo2_gain (dB) scales Q, for the slope of the gain detector.
 vlo2ip lo2_ip_source 0 SIN(0 0.1 50Meg 0 0 90)
 vlo2in lo2_in_source 0 SIN(0 0.1 50Meg 0 0 -90)
-vlo2qp lo2_qp_source 0 SIN(0 0.1 50Meg 0 0 0)
-vlo2qn lo2_qn_source 0 SIN(0 0.1 50Meg 0 0 180)
+vlo2qp lo2_qp_source 0 SIN(0 {0.1*pwr(10,lo2_gain/20)} 50Meg 0 0 0)
+vlo2qn lo2_qn_source 0 SIN(0 {0.1*pwr(10,lo2_gain/20)} 50Meg 0 0 180)
 rlo2ip lo2_ip_source lo2_ip 50
 rlo2in lo2_in_source lo2_in 50
 rlo2qp lo2_qp_source lo2_qp 50
