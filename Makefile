@@ -84,8 +84,8 @@ trim-minus3: rtl
 trim-sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) trim_sweep --corner tt,ss_hot
 
-# Detector error of the search's time step against 10 ps steps; each corner runs its own simulations
-# one at a time.
+# Detector error of the search's time step against 10 ps steps. Each corner runs its simulations one
+# at a time, so the two corners take two cores.
 search-step: rtl
 	$(SIGNOFF) sim $(CONFIG) search_step --corner tt,ss_hot -j 2 --out build/search_step
 
