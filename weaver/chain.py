@@ -161,7 +161,9 @@ def search(setup, name, drive):
     level = (drive.vdd or setup.vdd) / 2
     probes = [f"cp{bit}" for bit in range(5, -1, -1)] + [f"cg{bit}" for bit in range(5, -1, -1)] + ["done"]
     control = (f"save {' '.join(f'v({probe})' for probe in probes)}\n"
-               f"tran 0.1n {stop:.6g} 0 0.1n\n"
+               # Against 10 ps steps, 50 ps read theta within 0.017 degree and delta within 0.0008 dB at tt and ss_hot; 0.1 ns
+               # read 0.105 degree out at tt and bypass 0.011 dB (make search-step, ML1 to ML4 extracted).
+               f"tran 50p {stop:.6g} 0 50p\n"
                + "\n".join(f"meas tran final_{probe} find v({probe}) at={stop - 20e-9:.6g}" for probe in probes)
                + f"\nmeas tran done_at when v(done)={1.4 * level:.4g} rise=last")
     log = run(setup, name, deck(setup, drive, name, control), timeout=7200)
