@@ -19,7 +19,7 @@ JOBS := $(shell expr $(CORES) - $(SPARE))
 export WEAVER_CORE_POOL := $(CURDIR)/build/cores
 export WEAVER_SPARE_CORES := $(SPARE)
 
-.PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep image-step \
+.PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep image-step search-step \
         errpath rfblocks lo2path review-r6 crossed cpu-record clean
 
 all: build
@@ -100,6 +100,10 @@ trim-sweep: rtl
 # ss_cold, each with the IRR that it gives.
 image-step: build/extracted/ml_quad_merged.spice
 	$(SIGNOFF) sim $(CONFIG) image_step --corner ss_cold -j $(JOBS) --out build/image_step
+
+# Detector error of the search's time step against 10 ps steps, at tt and ss_hot.
+search-step: rtl layout
+	$(SIGNOFF) sim $(CONFIG) search_step --corner tt,ss_hot -j $(JOBS) --out build/search_step
 
 errpath:
 	$(SIGNOFF) sim $(CONFIG) errpath --corner tt -j $(JOBS)
