@@ -30,7 +30,7 @@ class SearchRunTest(unittest.TestCase):
     def test_stop_follows_cal_done(self):
         # cal_en at 0.3 us is first seen by the edge at 0.5505 us; cal_done comes 24 edges later.
         found, deck = self.search(self.log(41, 22))
-        stop = float(re.search(r"(?m)^tran 0.1n (\S+)", deck)[1])
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", deck)[1])
         self.assertAlmostEqual(stop, 12.6505e-6, delta=1e-12)
         self.assertLessEqual(stop, 14e-6)
         read_at = {float(value) for value in re.findall(r"find v\(\w+\) at=(\S+)", deck)}
@@ -40,7 +40,7 @@ class SearchRunTest(unittest.TestCase):
     def test_stop_moves_with_cal_en(self):
         _, early = self.search(self.log(41, 22), cal_at=40e-9)
         _, late = self.search(self.log(41, 22), cal_at=60e-9)
-        stop = lambda deck: float(re.search(r"(?m)^tran 0.1n (\S+)", deck)[1])
+        stop = lambda deck: float(re.search(r"(?m)^tran \S+ (\S+)", deck)[1])
         self.assertAlmostEqual(stop(early), 12.1505e-6, delta=1e-12)
         self.assertAlmostEqual(stop(late), 12.6505e-6, delta=1e-12)
 
