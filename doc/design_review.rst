@@ -97,7 +97,7 @@ its failing case, its severity, the fix and the test or run that covers it here.
    * - R10 CPU
      - Searches, IRR runs, mismatch runs and faults come to 135 to 260 CPU-minutes.
      - moderate
-     - One transient a mismatch sample, calcurrent over 3 us of calibration, the model-moving fault
+     - One transient a mismatch sample, calcurrent over two bits of the phase search, the model-moving fault
        on a tt row, a line for each bench in the budget.
      - ``make cpu-record`` (the last step of ``make test``) prints the CPU time of each bench of the
        signoff run, and ``.ci/run`` prints that of the whole run. The README keeps the record of the
@@ -141,7 +141,11 @@ own runs. Each names the run that covers it now, and what is still open.
        still rising below code 40. The detector sweeps took 55 and 74 CPU-minutes at tt, and each
        IRR code about 19. The trim bench in CI (commit
        13a1916, extracted ML1 to ML4) gave 47.2 dB at tt, 50.1 at ss_cold, 48.4 at ss_hot and 70.2
-       at ff_hot.
+       at ff_hot. With the search at 50 ps steps (R25), the clean-clone CI run of commit
+       1d5b7c2 found phase codes 39, 39, 41 and 40 at tt, ss_cold, ss_hot and ff_hot, one below the
+       last landing's, and tt gave 46.6 dB where codes 40 and 32 gave 52.6 dB. The 0.1 ns steps had
+       moved the theta detector by about half a code towards the image null, so the search now shows
+       the detector null one code from the image null at tt. Open, in ``signoff/pending``.
    * - R12 comparator gain
      - A preamplifier gain near 9 divided the StrongARM's 10.9 mV offset to 1.2 mV, 0.37 degree.
      - serious
@@ -185,16 +189,19 @@ own runs. Each names the run that covers it now, and what is still open.
    * - R17 trim CPU
      - The trim bench took 28.8 CPU-minutes a corner in the first landing.
      - moderate
-     - IRR runs side by side once the search is done. Three attempts at the CPU time so far. First,
+     - IRR runs side by side once the search is done. Four attempts at the CPU time so far. First,
        output capacitors on the LO1 limiter: 22 % fewer time points, but 0.04 degree more leak
        against signal, not kept. Second, each extracted transistor's fingers merged into one
        instance (172 devices of ML1 to ML4 down to 56): the block's own bench fell from 62 to 19
        CPU-seconds, and the whole chain's gain was not measured apart from the machine's load. Third, the trimmed image and RF-off runs at
        20 ps steps (2.5 times a default run, where reltol 1e-4 took 3.5 times and read the image
-       5 dB high), and no RF-off run for the untrimmed codes.
-     - Open, in ``signoff/pending``. The whole-chain search needs about 237,000 time points for its
-       17 us at 10 to 14 ms each. By hand on commit c04608a with the machine loaded, the search took
-       56 CPU-minutes at tt and 66 at ss_hot, and the ss_hot bench 102. CI figures are in the README.
+       5 dB high), and no RF-off run for the untrimmed codes. Fourth, one bit every 1.5 cycles,
+       which cuts the search from 17 to 12.65 us (R26), while the 50 ps steps that R25 asks for cost
+       the same as 0.1 ns at tt and 13 % more at ss_hot.
+     - Open, in ``signoff/pending``. In the clean-clone CI run of commit 1d5b7c2 the searches took
+       53 to 58 CPU-minutes and the trim benches 86 to 104, on a host where the search costs 251 to
+       273 CPU-seconds a simulated microsecond. At the 85 of the faster host the same search is
+       about 18 CPU-minutes.
 
 
 The chain with ML1 to ML4 extracted was read in the same way, on its circuits, its benches and where
@@ -253,8 +260,8 @@ open and where it stands.
      - moderate
      - The average is taken from 2.56 to 4.06 us, two bits of the phase search that hold a strobe on
        each clock edge (3.05 and 3.80 us) and two DAC steps (3.30 and 4.05 us).
-     - ``calcurrent`` at tt in CI: 7.4497 mA (``signoff sim`` at tt before CI), 7.4305 mA over the
-       old window.
+     - ``calcurrent`` at tt in CI: 7.4497 mA in the clean-clone run of commit 1d5b7c2, against
+       7.4305 mA over the old window.
    * - R24 error-path corner
      - At ss_hot the path from multiplier to comparator has its corner at 1.96 MHz, and ``err_lpf``
        counts on 37 fF at the comparator input where the first stage gives near 150 fF.
@@ -262,7 +269,34 @@ open and where it stands.
      - Size the low-pass for its real load, so the path has its 3 MHz corner at tt.
      - Open, in ``signoff/pending`` (``review_r24``). ``make errpath`` at ss_hot gives 1.96 MHz and
        a t63 of 127 ns, and 0.004 degree of a 1 degree step is left after 500 ns.
-R25_ROW
+   * - R25 search step
+     - At tt, with steps of at most 0.1 ns, the theta detector read 0.08 degree away from a 20 ps
+       run, against 0.05 degree allowed, and the ff_hot search gave codes 41 and 40 on two hosts.
+     - moderate
+     - Steps of at most 50 ps in the search, with no device bypass.
+     - ``make search-step`` runs the detectors at the null codes with static logic (40 and 32 at tt,
+       42 and 33 at ss_hot) over 1.2 to 1.8 us at each candidate step and at 10 ps, with slopes from
+       a partner run with 0.5 degree more LO1 phase error and 0.1 dB more LO2 Q amplitude. Its run
+       on both corners (extracted ML1 to ML4, schematic elsewhere) gave these errors:
+
+       ======== ========= ========== =========== ===========
+       corner   step      bypass     theta, deg  delta, dB
+       ======== ========= ========== =========== ===========
+       tt       0.1 ns    no         0.105       -0.0027
+       tt       0.1 ns    yes        0.075       -0.0038
+       tt       50 ps     no         -0.015      0.00003
+       tt       50 ps     yes        0.007       -0.0109
+       tt       20 ps     no         0.0013      -0.000004
+       ss_hot   0.1 ns    no         -0.003      -0.0011
+       ss_hot   0.1 ns    yes        -0.004      0.0089
+       ss_hot   50 ps     no         -0.017      0.0008
+       ss_hot   50 ps     yes        -0.043      -0.0041
+       ss_hot   20 ps     no         0.0010      -0.00001
+       ======== ========= ========== =========== ===========
+
+       50 ps cost 414 CPU-seconds at tt against 416 at 0.1 ns, and 404 against 357 at ss_hot. The
+       search itself runs d_cosim, whose clock edges add steps, so its own error at 50 ps was not
+       measured apart from these static-logic runs.
    * - R26 cores and schedule
      - CI started up to about 30 ngspice runs on 8 cores, and one search took 129 and 219
        CPU-seconds under different loads. The searches took 62 to 73 CPU-minutes each.
@@ -275,5 +309,8 @@ R25_ROW
        after it, at 12.65 us.
      - ``make cpu-record`` after the signoff run of CI prints each bench's CPU time, the most
        ngspice runs at once against the cores (it fails above them) and the search's CPU-seconds
-       for each simulated microsecond at each corner. The README keeps the figures of the run that
-       landed.
+       for each simulated microsecond at each corner. In the clean-clone CI run of commit 1d5b7c2:
+       at most 8 runs at once on 8 cores, 251 to 273 CPU-seconds a simulated microsecond, 453
+       CPU-minutes and 82 minutes for the whole of ``.ci/run``, against the 80 allowed on this slower
+       host, so R26 stays open in ``signoff/pending``. The last 22 minutes are the six IRR runs of the
+       tt trim bench.

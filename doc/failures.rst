@@ -45,6 +45,25 @@ Search logic
   the search took 37 CPU-minutes at tt with the machine loaded, against 10 to 12 before. Output
   capacitors on the limiter cut the time points only by a fifth and moved the leak against the
   signal by 0.04 degree, so they were not kept.
+- The untrimmed IRR read 32.5 and 30.9 dB over two adjacent windows. Its image runs still took
+  steps of up to 0.1 ns, which the trimmed image had shown to be wrong. Every image and RF-off run
+  now takes steps of at most 20 ps, which gave 31.859 dB in both windows at tt, and the trim command
+  fails when the two windows of any case differ by more than 0.3 dB.
+- A least-squares fit of the 5 MHz tone and a slow drift over the window was tried in place of the
+  RF-off partner run. It read 40.3 dB at ss_cold and 52.4 dB at tt where the RF-off runs gave 44.8
+  and 52.6 dB, because the 30 to 430 MHz products at the output leak into a drift fitted over one IF
+  period. The RF-off runs stay.
+- With steps of at most 0.1 ns the search's theta detector read 0.105 degree away from a run at
+  10 ps at tt, twice the 0.05 degree allowed for it. Steps of 50 ps read 0.015 degree for the same
+  CPU time at tt and 13 % more at ss_hot. Device bypass saved a fifth of the CPU time but moved the
+  delta reading by 0.011 dB, so it is not used.
+- CI started up to about 30 ngspice runs on 8 cores. signoff ran as many benches as cores, and each
+  trim bench started all its IRR runs at once beside them, so one whole-chain run took 129 or 219
+  CPU-seconds depending on the load. signoff now runs on three quarters of the cores, and a command
+  bench's runs beyond its first take a spare core from a pool of file locks (``weaver.cores``).
+- The logic bench never cleared its count of cycles to cal_done between searches, so a late cal_done
+  in one search would have been hidden by the count of the one before. The count is cleared before
+  each search starts.
 
 RF mixer
 --------

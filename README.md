@@ -7,8 +7,10 @@ Image rejection of at least 40 dB comes from one production trim. With the RF po
 single-balanced RF mixers leak LO1, the four IF mixers turn that leak into the products b1 to b4, and
 two error multipliers with a 3 MHz low-pass give V_theta = LPF((b4 - b1)(b2 - b3)) and
 V_Delta = LPF(b4² - b1²) without any test tone. A comparator and a successive-approximation search set
-two 6-bit current DACs that tune the LO2 all-pass stages, phase first and gain second. The tester reads
-the codes and returns them on static pins.
+two 6-bit current DACs that tune the LO2 all-pass stages, phase first and gain second. Each bit gets
+500 ns of settling before its strobe and is decided on the opposite clock edge 250 ns later, so a bit
+takes 1.5 cycles of the 2 MHz clock and cal_done rises 12.55 us after cal_en (calibration cycle 24).
+The tester reads the codes and returns them on static pins.
 
 ```
                       LO1 I/Q 380 MHz                         LO2 I/Q 50 MHz
@@ -56,7 +58,7 @@ Every bench of `signoff/weaver.toml` simulates the extracted block.
 ## Results
 
 The table is the `table.md` that `signoff run signoff/weaver.toml` wrote in `make test`, run by
-`.ci/run` with an empty HOME in a clean clone of commit 9f73794 on 2026-12-20. ML1 to ML4 are the
+`.ci/run` with an empty HOME in a clean clone of commit 1d5b7c2 on 2026-12-20. ML1 to ML4 are the
 extracted layout in every bench (each transistor's fingers merged), and every other block is the
 schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads (hence
 "on the schematic" in the status). Every row that is missed or not measured stands in
@@ -64,22 +66,22 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 44.798 | dB | ss_cold | 44.798 | 69.24 | met on the schematic |
-| IRR after the on-chip search, typical | at least 40 | 52.628 | dB | tt | 52.628 | 52.628 | met on the schematic |
-| IRR at mid-scale codes, printed | no limit | 33.097 | dB | tt | 31.627 | 33.646 | measured on the schematic (stretch) |
-| IRR after trim, stretch goal | at least 50 | 52.628 | dB | tt | 52.628 | 52.628 | met on the schematic (stretch) |
-| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | 0.022 | dB | tt | 0.022 | 0.022 | met on the schematic (stretch) |
+| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 44.99 | dB | ss_hot | 44.99 | 49.475 | met on the schematic |
+| IRR after the on-chip search, typical | at least 40 | 46.639 | dB | tt | 46.639 | 46.639 | met on the schematic |
+| IRR at mid-scale codes, printed | no limit | 31.835 | dB | tt | 31.474 | 31.943 | measured on the schematic (stretch) |
+| IRR after trim, stretch goal | at least 50 | 46.639 | dB | tt | 46.639 | 46.639 | missed on the schematic (stretch) |
+| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | 0.198 | dB | tt | 0.198 | 0.198 | met on the schematic (stretch) |
 | most negative I/Q phase change | at most -5 | -6.6188 | deg | ss_hot vdd=1.62 | -9.8227 | -6.6188 | met on the schematic |
 | most positive I/Q phase change | at least 5 | 6.8478 | deg | ss_hot vdd=1.62 | 6.8478 | 10.126 | met on the schematic |
 | most negative I/Q gain change | at most -0.8 | -1.472 | dB | ss_cold vdd=1.62 | -2.0919 | -1.472 | met on the schematic |
 | most positive I/Q gain change | at least 0.8 | 1.4241 | dB | ss_cold vdd=1.62 | 1.4241 | 2.027 | met on the schematic |
 | error-path offset sigma, phase | at most 0.25 | 0.12085 | deg | ss_cold, sigma of 20 samples | 0.12085 | 0.12085 | met on the schematic |
-| error-path offset sigma, gain | at most 0.05 | 0.013534 | dB | ss_cold, sigma of 20 samples | 0.013534 | 0.013534 | met on the schematic |
+| error-path offset sigma, gain | at most 0.05 | 0.013169 | dB | ss_cold, sigma of 20 samples | 0.013169 | 0.013169 | met on the schematic |
 | share of dies with IRR of 40 dB or more after trim, in the model | at least 0.95 |  |  |  |  |  | not measured |
 | model IRR less transistor IRR, untrimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
 | model IRR less transistor IRR, trimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
-| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.879 | dB | ff_hot | 6.879 | 13.533 | met on the schematic |
-| supply current in calibration mode | at most 10 | 7.4305 | mA | tt | 7.4305 | 7.4305 | met on the schematic |
+| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.948 | dB | ff_hot | 6.948 | 13.545 | met on the schematic |
+| supply current in calibration mode | at most 10 | 7.4497 | mA | tt | 7.4497 | 7.4497 | met on the schematic |
 | supply ramp from zero to bias within 2% of final | at most 10 | 0.98557 | us | ss_cold | 0.94595 | 0.98557 | met on the schematic |
 | self-checking search bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -87,15 +89,19 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 | worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The search gave codes 40 and 32 at tt, 40 and 33 at ss_cold, 42 and 33 at ss_hot, 41 and 33 at ff_hot. IRR over the two windows (600 to 800 and 800 to 1000 ns) read
-52.63 and 52.59 dB at tt, 44.80 and 44.81 dB at ss_cold, 47.46 and 47.50 dB at ss_hot, 69.24 and 69.35 dB at ff_hot, so the two windows agree within 0.11 dB. The image and RF-off runs of the trimmed
-codes take steps of at most 20 ps: at 0.1 ns steps the image read 5 dB high (see the design
-failures), which is why the last landing printed 47.2 dB at tt. Untrimmed IRR is 31.6 to
-33.6 dB.
+The search gave codes 39 and 32 at tt, 39 and 32 at ss_cold, 41 and 33 at ss_hot and 40 and 33 at
+ff_hot, with cal_done at 12.55 us. IRR over the two windows (600 to 800 and 800 to 1000 ns) read
+46.64 and 46.61 dB at tt, 45.29 and 45.29 dB at ss_cold, 44.99 and 45.05 dB at ss_hot and 49.48 and
+49.61 dB at ff_hot. Untrimmed IRR, now from image runs at 20 ps, is 31.5 to 31.9 dB, with its two
+windows within 0.03 dB.
 
-The search took 62 to 73 CPU-minutes a corner and the trim bench 94 to 122
-(122 at tt, 100 at ss_cold, 103 at ss_hot, 94 at ff_hot), against the 25 of the design review (R17, in
-`signoff/pending`). This machine ran about twice as slow as the one of the last landing's run.
+Each phase code is one below the one that the search found in the last landing (40, 40, 42 and 41).
+The search now steps at 50 ps, where its detectors read within 0.02 degree of 10 ps steps, while the
+0.1 ns steps of before read the theta detector 0.105 degree away at tt (`make search-step`). The
+search's answer now sits one code below the best-IRR code at tt, where codes 40 and 32 gave 52.6 dB
+in the last landing's CI and in the trim sweep, and the
+stretch goal of 50 dB at tt is missed with 46.6 dB. This is the detector null against the image null
+of design review R11, which stays open in `signoff/pending`.
 
 ## Crossed corners
 
@@ -114,23 +120,30 @@ IF mixers' LO2 slopes for the leak and the signal differ most at ss, 1.98 V, -20
 
 ## Run time
 
-CPU time of the same run, from `python3 -m weaver.cpu build/signoff/weaver` (the step `make
-cpu-record`), which sums the CPU time that each run of ngspice prints at its end:
+CPU time of the same run, from `python3 -m weaver.cpu --cores 8 build/signoff/weaver` (the step `make
+cpu-record`), which sums the CPU time that each ngspice run prints or that the trim command records:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| calcurrent | 1 | 12.4 |
-| conversion | 4 | 9.7 |
-| mismatch | 20 | 83.6 |
+| calcurrent | 1 | 15.9 |
+| conversion | 4 | 8.4 |
+| mismatch | 20 | 51.4 |
 | startup | 4 | 0.1 |
-| trim | 4 | 418.3 |
-| trimrange | 4 | 2.3 |
-| fault ml1_uncrossed: conversion | 4 | 10.5 |
-| all | 41 | 537.0 |
+| trim | 4 | 365.5 |
+| trimrange | 4 | 2.1 |
+| fault ml1_uncrossed: conversion | 4 | 9.9 |
+| all | 41 | 453.3 |
 
-The whole of `.ci/run` took 104 minutes on 8 cores. The whole-chain search needs about
-237,000 time points for its 17 us, at 10 to 14 ms each on this machine, and sets the run time of CI,
-which is over its 40 minutes.
+signoff ran six benches at once on the 8 cores (`-j` of three quarters of `nproc`), and the trim
+benches ran their further ngspice runs on the two cores kept back, so at most 8 ngspice runs were
+under way at once. The search took 251 to 273 CPU-seconds a simulated microsecond (251 at ss_cold,
+261 at tt, 265 at ss_hot, 273 at ff_hot), which marks this host as the slower of the two met so far
+(near 85 on the faster one). Each search simulates 12.65 us and took 53 to 58 CPU-minutes, and each
+trim bench 86 to 104 (104 at tt, with its 1.62 V runs). The whole of `.ci/run` took 82 minutes on
+8 cores, against the 80 minutes allowed on the slower host and the 40 aimed at on the faster one.
+The searches end after about 56 minutes, and the last 22 minutes of the trim bench at tt are its six
+IRR runs on its own core and the two spare ones. The untrimmed runs take the spare cores while the
+searches run.
 
 ## Tools
 
@@ -149,14 +162,16 @@ On a fresh machine each of these two commands does all the set-up it needs:
 
 | Command | What it does |
 |---|---|
-| `make trim` | The search on the whole chain at tt: codes found, then IRR measured from them and at mid-scale (about 90 minutes and 120 CPU-minutes on this machine) |
-| `make test` | The layout, the measurement tests, the logic test, then `signoff run` on each configuration in `signoff/`, the open items and the CPU record (61 minutes on 8 cores) |
+| `make trim` | The search on the whole chain at tt with ML1 to ML4 extracted, as in CI, printing the netlist of each block and the calibration cycle it has reached, then IRR measured from its codes and at mid-scale on every core |
+| `make test` | The layout, the measurement tests, the logic test, then `signoff run` on each configuration in `signoff/`, the open items and the CPU record (82 minutes on 8 cores of the slower host) |
 
 More runs are in the Makefile:
 
 | Command | What it does |
 |---|---|
 | `make trim-minus3` | The trim bench at ss_hot with the LO1 phase error at -3 degrees |
+| `make image-step` | One image run at 10 ps beside one at the trim bench's 20 ps, at ss_cold from codes 40 and 33 |
+| `make search-step` | At tt and ss_hot, the detector error of candidate search steps, with and without device bypass, against 10 ps steps |
 | `make trim-sweep` | At tt and ss_hot, the comparator's flip code beside the best-IRR code, phase trim then gain trim |
 | `make review-r6` | RF and IF mixers over 20 samples at ss_cold: leak against signal I/Q ratio, ML2 and ML3 against ML1 and ML4 |
 | `make crossed` | Each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (`benches/crossed.toml`) |
