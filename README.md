@@ -162,7 +162,7 @@ On a fresh machine each of these two commands does all the set-up it needs:
 
 | Command | What it does |
 |---|---|
-| `make trim` | The search on the whole chain at tt with ML1 to ML4 extracted, as in CI, printing the netlist of each block and the calibration cycle it has reached, then IRR measured from its codes and at mid-scale on every core |
+| `make trim` | The search on the whole chain at tt with ML1 to ML4 extracted, as in CI, printing the netlist of each block and the calibration cycle it has reached, then IRR measured from its codes and at mid-scale on every core. On a clean clone of commit 1d5b7c2 with an empty HOME it exited 0 after 70 minutes and 112 CPU-minutes on this host, with codes 39 and 32 and 46.63 dB |
 | `make test` | The layout, the measurement tests, the logic test, then `signoff run` on each configuration in `signoff/`, the open items and the CPU record (82 minutes on 8 cores of the slower host) |
 
 More runs are in the Makefile:
