@@ -86,6 +86,7 @@ class Drive:
     rf_volts: float = 0.01
     lo1_phase_deg: float = 3.0
     lo1_gain_db: float = 0.5
+    lo2_gain_db: float = 0.0  # LO2 Q amplitude error
     phase_code: int = 32
     gain_code: int = 32
     cal_at: float = None  # cal_en rise, or None to stay in normal mode
@@ -111,7 +112,7 @@ def logic_include(setup):
 
 def deck(setup, drive, title, control, logic=None):
     settings = {"rf_hz": drive.rf_hz or 435e6, "rf_volts": drive.rf_volts if drive.rf_hz else 0, "lo1_phase": drive.lo1_phase_deg,
-                "lo1_gain": drive.lo1_gain_db, "phase_code": drive.phase_code, "gain_code": drive.gain_code,
+                "lo1_gain": drive.lo1_gain_db, "lo2_gain": drive.lo2_gain_db, "phase_code": drive.phase_code, "gain_code": drive.gain_code,
                 "cal_at": drive.cal_at if drive.cal_at is not None else 1, "logic_lag": drive.logic_lag}
     if drive.vdd is not None:
         settings["vdd"] = drive.vdd

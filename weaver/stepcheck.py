@@ -83,7 +83,7 @@ def within_budget(error):
 
 
 # SIMULATION
-def detector_run(setup, name, drive, step, lo2_gain=0.0):
+def detector_run(setup, name, drive, step):
     """theta and delta over WINDOW and over its two halves, with the run's CPU time and time points."""
     table = setup.folder / f"{name}.dat"
     control = ("option bypass=1\n" if step.bypass else "") + (
@@ -94,11 +94,6 @@ def detector_run(setup, name, drive, step, lo2_gain=0.0):
         f"set wr_singlescale\nset wr_vecnames\nwrdata {table.name} theta delta\n"
         "rusage all")
     text = chain.deck(setup, drive, name, control, logic=chain.STATIC)
-    if lo2_gain:
-        parts = text.split("\n.control\n")
-        if len(parts) != 2:
-            raise RuntimeError(f"the deck of {name} has {len(parts) - 1} control sections, not one")
-        text = f"{parts[0]}\n.param lo2_gain={lo2_gain:.9g}\n.control\n{parts[1]}"
     log = chain.run(setup, name, text, timeout=14400)
     columns = measure.read_table(table, ["theta", "delta"])
     middle = (WINDOW[0] + WINDOW[1]) / 2
@@ -110,14 +105,14 @@ def detector_run(setup, name, drive, step, lo2_gain=0.0):
 
 def check_corner(setup, phase_code, gain_code, errors, jobs):
     base = chain.Drive(cal_at=1e-9, logic_lag=1.0, stop=WINDOW[1], phase_code=phase_code, gain_code=gain_code, **errors)
-    nudged = chain.Drive(**{**base.__dict__, "lo1_phase_deg": base.lo1_phase_deg + PHASE_NUDGE})
-    runs = [(REFERENCE.label, base, REFERENCE, 0.0)] + [(step.label, base, step, 0.0) for step in CANDIDATES]
-    runs += [(f"{step.label}_nudged", nudged, step, GAIN_NUDGE) for step in CANDIDATES if not step.bypass]
+    nudged = chain.Drive(**{**base.__dict__, "lo1_phase_deg": base.lo1_phase_deg + PHASE_NUDGE, "lo2_gain_db": GAIN_NUDGE})
+    runs = [(REFERENCE.label, base, REFERENCE)] + [(step.label, base, step) for step in CANDIDATES]
+    runs += [(f"{step.label}_nudged", nudged, step) for step in CANDIDATES if not step.bypass]
 
     # The shortest steps take longest, so they start first.
     runs.sort(key=lambda run: run[2].seconds)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {name: pool.submit(detector_run, setup, f"step_{name}", drive, step, gain) for name, drive, step, gain in runs}
+        futures = {name: pool.submit(detector_run, setup, f"step_{name}", drive, step) for name, drive, step in runs}
         return {name: future.result() for name, future in futures.items()}
 
 
