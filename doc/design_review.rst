@@ -241,15 +241,15 @@ open and where it stands.
      - serious
      - Every image and RF-off run takes steps of at most 20 ps.
      - The trim bench in CI fails when the two windows of any case differ by more than 0.3 dB
-       (R22). Untrimmed at 20 ps, run by hand with ML1 to ML4 extracted: 31.859 and 31.859 dB at
+       (R22). Untrimmed at 20 ps, run by hand on commit a950e9d with ML1 to ML4 extracted: 31.859 and 31.859 dB at
        tt, 31.924 and 31.899 dB at ss_cold.
    * - R22 window check
      - The second window was printed but gated nothing, and the 20 ps step was checked at tt only.
      - moderate
      - The trim command exits with an error, after printing its figures, when the two windows of
        any of its cases differ by more than 0.3 dB.
-     - ``make image-step``: at codes 40 and 33 at ss_cold (``signoff sim`` of the image_step bench,
-       extracted ML1 to ML4) the image less its RF-off partner read 261.73 and 261.51 uV at 20 ps
+     - ``make image-step``: at codes 40 and 33 at ss_cold (``signoff sim`` of the image_step bench on
+       commit a950e9d, extracted ML1 to ML4) the image less its RF-off partner read 261.73 and 261.51 uV at 20 ps
        and 261.55 and 261.40 uV at 10 ps, so the IRR read 44.796 and 44.827 dB against 44.802 and
        44.831 dB. A least-squares fit of the 5 MHz tone and a slow drift in place of the RF-off run
        was tried on the same runs and read 40.3 to 40.4 dB at ss_cold and 52.4 to 52.5 dB at tt
@@ -277,7 +277,7 @@ open and where it stands.
      - ``make search-step`` runs the detectors at the null codes with static logic (40 and 32 at tt,
        42 and 33 at ss_hot) over 1.2 to 1.8 us at each candidate step and at 10 ps, with slopes from
        a partner run with 0.5 degree more LO1 phase error and 0.1 dB more LO2 Q amplitude. Its run
-       on both corners (extracted ML1 to ML4, schematic elsewhere) gave these errors:
+       on commit 3c04aad at both corners (extracted ML1 to ML4, schematic elsewhere) gave these errors:
 
        ======== ========= ========== =========== ===========
        corner   step      bypass     theta, deg  delta, dB
