@@ -17,8 +17,12 @@ CLOCK_EDGE = 50.5e-9  # first rising clock edge, mid-ramp
 CLOCK_PERIOD = 500e-9
 DONE_CYCLE = 24  # cal_done rises this many rising edges after the first that sees cal_en
 AFTER_DONE = 0.1e-6  # the search run stops this long after cal_done
-WINDOW = (600e-9, 800e-9)  # whole periods of every tone
-NEXT_WINDOW = (800e-9, 1000e-9)
+# IRR windows, whole periods of every tone. In the trim runs of the clean-clone CI run of 1d5b7c2
+# (ML1 to ML4 extracted), which went on to 1 us, every case read within 0.15 dB of its 600 to 800 ns
+# figure in each 200 ns window from 400 ns on, at all four corners; from 200 ns it read up to 6 dB
+# away. The runs stop at the end of WINDOW, and the earlier window is the one checked beside it.
+WINDOW = (600e-9, 800e-9)
+EARLY_WINDOW = (400e-9, 600e-9)
 STATIC = kit.ROOT / "benches/static_logic.inc"
 
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -93,7 +97,7 @@ class Drive:
     logic_lag: float = 0.0  # the logic sees cal_en this much later
     vdd: float = None
     precise: bool = False  # an RF-off partner run for a trimmed image near 1e-4 V
-    stop: float = NEXT_WINDOW[1]
+    stop: float = WINDOW[1]
     saves: list = field(default_factory=lambda: ["v(if_p)", "v(if_n)", "v(rf_in)"])
 
 
@@ -164,7 +168,7 @@ def output_tones(setup, name, drive, windows, step, frequency=IF_HZ):
 
 
 def irr_runs(setup, cases):
-    """IRR of each named Drive over WINDOW and NEXT_WINDOW, with all runs side by side.
+    """IRR of each named Drive over WINDOW and EARLY_WINDOW, with all runs side by side, the longest first.
 
     The LO drives start at time zero and shift the DC levels of the coupling networks, which settle
     over microseconds. An RF-off run of the same codes holds exactly that drift, so its output is
@@ -180,8 +184,9 @@ def irr_runs(setup, cases):
     tones = {"wanted": WANTED_HZ, "image": IMAGE_HZ, "off": 0.0}
     runs = [(name, tone_name, Drive(**{**drive.__dict__, "rf_hz": frequency}))
             for name, drive in cases.items() for tone_name, frequency in tones.items() if drive.precise or tone_name != "off"]
+    runs.sort(key=lambda run: steps[run[1]])  # the 20 ps runs take twice the CPU of a wanted run; cores go in this order
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {(name, tone_name): pool.submit(output_tones, setup, f"{name}_{tone_name}", drive, (WINDOW, NEXT_WINDOW), steps[tone_name])
+        futures = {(name, tone_name): pool.submit(output_tones, setup, f"{name}_{tone_name}", drive, (WINDOW, EARLY_WINDOW), steps[tone_name])
                    for name, tone_name, drive in runs}
         found = {key: future.result() for key, future in futures.items()}
     none = (0.0, 0.0)

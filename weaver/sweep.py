@@ -103,7 +103,7 @@ def sweep(setup, trim, detector_other, irr_other, errors, jobs, known=None):
 
     for code in run:
         print(f"{trim}_{code}_irr_db = {rejection[code][0]:.3f}")
-        print(f"{trim}_{code}_irr_next_db = {rejection[code][1]:.3f}")
+        print(f"{trim}_{code}_irr_early_db = {rejection[code][1]:.3f}")
     print(f"{trim}_best_code = {best}")
     print(f"{trim}_flip_minus_best = {flip - best}")
     print(f"{trim}_best_bracketed = {int(min(run) < best < max(run))}")

@@ -51,18 +51,18 @@ def step_check(setup, phase, gain, errors):
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(chain.output_tones, setup, f"step_{name}",
                                      chain.Drive(rf_hz=frequency, phase_code=phase, gain_code=gain, precise=True, **errors),
-                                     (chain.WINDOW, chain.NEXT_WINDOW), step)
+                                     (chain.WINDOW, chain.EARLY_WINDOW), step)
                    for name, (frequency, step) in runs.items()}
         tones = {name: future.result() for name, future in futures.items()}
 
     wanted, off = tones["wanted"], tones["off"]
     for name, step in (("image", chain.IMAGE_STEP), ("image_fine", fine)):
         label = f"{step * 1e12:.0f}ps"
-        for window, suffix in ((0, ""), (1, "_next")):
+        for window, suffix in ((0, ""), (1, "_early")):
             print(f"image_{label}{suffix}_uv = {abs(tones[name][window]) * 1e6:.4f}")
             print(f"image_{label}_less_off{suffix}_uv = {abs(tones[name][window] - off[window]) * 1e6:.4f}")
             print(f"irr_{label}{suffix}_db = {measure.irr_less_off(wanted[window], tones[name][window], off[window]):.3f}")
-    for window, suffix in ((0, ""), (1, "_next")):
+    for window, suffix in ((0, ""), (1, "_early")):
         change = abs(tones["image"][window] - off[window]) / abs(tones["image_fine"][window] - off[window]) - 1
         print(f"image_step_change{suffix}_pct = {100 * change:.3f}")
 
@@ -70,9 +70,9 @@ def step_check(setup, phase, gain, errors):
     # 430 MHz, near 0.5 mV at ss_cold) leak into a polynomial over one period of the IF. With codes 40
     # and 32 at tt and 40 and 33 at ss_cold the fit read IRR 4.9 and 4.5 dB below the RF-off figure,
     # so the trim bench keeps its RF-off runs.
-    windows = (chain.WINDOW, chain.NEXT_WINDOW)
+    windows = (chain.WINDOW, chain.EARLY_WINDOW)
     wanted_fit, image_fit = fitted_tones(setup, "step_wanted", windows), fitted_tones(setup, "step_image", windows)
-    for window, suffix in ((0, ""), (1, "_next")):
+    for window, suffix in ((0, ""), (1, "_early")):
         print(f"irr_fit_20ps{suffix}_db = {measure.irr_db(wanted_fit[window], image_fit[window]):.3f}")
     print(f"off_uv = {abs(off[0]) * 1e6:.4f}")
     print(f"wanted_mv = {abs(wanted[0]) * 1e3:.4f}")
@@ -94,7 +94,12 @@ def main(argv=None):
         print(f"weaver.trim: {error}", file=sys.stderr)
         return 1
     errors = {"lo1_phase_deg": options.lo1_phase, "lo1_gain_db": options.lo1_gain}
+    # Once its own runs end, the bench lends its core to the other trim benches still running.
+    with cores.command():
+        return trim(setup, options, errors)
 
+
+def trim(setup, options, errors):
     progress(f"netlists at {setup.corner}, runs in {setup.folder}:")
     for block, source in setup.sources.items():
         progress(f"  {block}: {source}")
@@ -129,15 +134,16 @@ def main(argv=None):
         progress(f"search done with steps of at most {search_step(setup, 'search')}, codes {phase} and {gain}; {runs} IRR runs "
                  f"({', '.join(cases)}): 435 MHz at {picoseconds(chain.WANTED_STEP)}, 325 MHz at {picoseconds(chain.IMAGE_STEP)}, "
                  f"and RF off at {picoseconds(chain.IMAGE_STEP)}")
+        cores.last_runs()  # the bench's own core is lent once these runs no longer need it
         found = chain.irr_runs(setup, cases)
         found.update(beside.result())
     print(f"irr_trimmed_db = {found['trimmed'][0]:.3f}")
-    print(f"irr_trimmed_next_db = {found['trimmed'][1]:.3f}")
+    print(f"irr_trimmed_early_db = {found['trimmed'][1]:.3f}")
     print(f"irr_untrimmed_db = {found['untrimmed'][0]:.3f}")
-    print(f"irr_untrimmed_next_db = {found['untrimmed'][1]:.3f}")
+    print(f"irr_untrimmed_early_db = {found['untrimmed'][1]:.3f}")
     if at_typical:
         print(f"irr_trimmed_1v62_db = {found['trimmed_1v62'][0]:.3f}")
-        print(f"irr_trimmed_1v62_next_db = {found['trimmed_1v62'][1]:.3f}")
+        print(f"irr_trimmed_1v62_early_db = {found['trimmed_1v62'][1]:.3f}")
         print(f"irr_drop_1v62_db = {found['trimmed'][0] - found['trimmed_1v62'][0]:.3f}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
 
