@@ -68,6 +68,62 @@ class OrderAndLendingTest(unittest.TestCase):
             thread.join(10)
         self.assertEqual(order, list("abcd"))
 
+    def hold_own_core(self):
+        """A thread that holds this process's own core until the returned event is set."""
+        holding, release = threading.Event(), threading.Event()
+
+        def own_run():
+            with cores.core():
+                holding.set()
+                release.wait(10)
+
+        thread = threading.Thread(target=own_run)
+        thread.start()
+        self.assertTrue(holding.wait(5))
+        return release, thread
+
+    def test_long_runs_go_first(self):
+        release, owner = self.hold_own_core()
+        order = []
+
+        def one(name, long):
+            with cores.core(long):
+                order.append(name)
+
+        threads = [threading.Thread(target=one, args=(name, name.startswith("long"))) for name in ("short_a", "long_b", "short_c", "long_d")]
+        for thread in threads:
+            thread.start()
+            time.sleep(0.05)
+        self.assertTrue((self.folder / f"long.{os.getpid()}").exists())  # long runs wait, and other processes see it
+        release.set()
+        for thread in threads + [owner]:
+            thread.join(10)
+        self.assertEqual(order, ["long_b", "long_d", "short_a", "short_c"])
+        self.assertFalse((self.folder / f"long.{os.getpid()}").exists())
+
+    def test_short_run_leaves_a_spare_to_another_process_long_run(self):
+        os.environ[cores.SPARE] = "1"
+        release, owner = self.hold_own_core()
+        marker = open(self.folder / "long.1", "w")  # another process's long run waits
+        fcntl.flock(marker, fcntl.LOCK_EX)
+        got = threading.Event()
+
+        def short_run():
+            with cores.core():
+                got.set()
+
+        thread = threading.Thread(target=short_run)
+        thread.start()
+        self.assertFalse(got.wait(1.0), "a short run took the spare while another process's long run waited")
+        with cores.core(long=True):  # a long run of this process may take it
+            pass
+        fcntl.flock(marker, fcntl.LOCK_UN)
+        marker.close()
+        self.assertTrue(got.wait(5))
+        thread.join(5)
+        release.set()
+        owner.join(5)
+
     def other_command(self, pid):
         """Files of another command that is alive and busy: (alive, busy) streams holding their locks."""
         streams = []

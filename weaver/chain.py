@@ -138,8 +138,8 @@ set xtrtol=7
 """
 
 
-def run(setup, name, text, timeout=3600):
-    return kit.ngspice(text, setup.folder, name, timeout)
+def run(setup, name, text, timeout=3600, long=False):
+    return kit.ngspice(text, setup.folder, name, timeout, long)
 
 
 def values(log):
@@ -161,7 +161,7 @@ def output_tones(setup, name, drive, windows, step, frequency=IF_HZ):
     table_path = setup.folder / f"{name}.dat"
     control = (f"set wr_singlescale\nset wr_vecnames\nsave {' '.join(drive.saves)}\n"
                f"tran {step:.4g} {drive.stop:.6g} 0 {step:.4g}\nwrdata {table_path.name} {' '.join(drive.saves)}")
-    run(setup, name, deck(setup, drive, name, control, logic=STATIC))
+    run(setup, name, deck(setup, drive, name, control, logic=STATIC), long=step < WANTED_STEP)
     table = measure.read_table(table_path, drive.saves)
     difference = table["v(if_p)"] - table["v(if_n)"]
     return [measure.tone(table["scale"], difference, frequency, start, stop) for start, stop in windows]

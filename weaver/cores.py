@@ -1,6 +1,6 @@
-import collections
 import contextlib
 import fcntl
+import itertools
 import os
 import threading
 import time
@@ -12,8 +12,10 @@ POLL = 0.2  # seconds between tries for a core
 
 _own = threading.Lock()
 _command = {}  # folder of a command() in progress, whether it starts no more runs, its lent slot
-_turn = threading.Condition()  # runs of this process take cores in the order they asked
-_queue = collections.deque()
+_turn = threading.Condition()  # runs of this process take cores long ones first, then in the order they asked
+_queue = []  # (0 for a long run or 1, order of asking, ticket) of the runs waiting for a core
+_asked = itertools.count()
+_long_mark = {}  # the stream of this process's long.PID file while a long run of it waits
 
 
 def machine():
@@ -91,32 +93,57 @@ def _try_spare(folder, count):
     return None
 
 
+def _other_long_waits(folder):
+    """Whether another process has a long run waiting for a core (a long.PID file that it holds)."""
+    mine = f"long.{os.getpid()}"
+    for path in sorted(folder.glob("long.*")):
+        if path.name != mine and _held(path):
+            return True
+    return False
+
+
+def _mark_long(folder, waiting):
+    """Hold long.PID while a long run of this process waits, so that other processes' short runs let it go first."""
+    if folder is None:
+        return
+    name = f"long.{os.getpid()}"
+    if waiting and not _long_mark:
+        folder.mkdir(parents=True, exist_ok=True)
+        _long_mark["stream"] = _stage(folder, name)
+    elif not waiting and _long_mark:
+        _drop(folder, name, _long_mark.pop("stream"))
+
+
 @contextlib.contextmanager
-def core():
-    """Hold one core for one simulator run.
+def core(long=False):
+    """Hold one core for one simulator run; long marks a run that takes much more CPU than the others.
 
     A command holds one core of signoff's -j, which its first run at a time takes. Any further run at
     the same time takes a spare slot, or a core that a finished command lends: file locks that the
     kernel frees if the holder dies, so the machine never runs more simulators than it has cores.
-    The runs of one process take cores in the order they asked for them."""
+    The runs of one process take cores long ones first and then in the order they asked, and a short
+    run takes no spare or lent core while another process has a long run waiting."""
     folder, count = pool()
-    ticket = object()
+    entry = (0 if long else 1, next(_asked), object())
     with _turn:
-        _queue.append(ticket)
+        _queue.append(entry)
+        _mark_long(folder, any(waiting[0] == 0 for waiting in _queue))
     try:
         slot = None
         while True:
             with _turn:
-                _turn.wait_for(lambda: _queue[0] is ticket)
+                _turn.wait_for(lambda: min(_queue) is entry)
             if _own.acquire(blocking=False):
                 break
-            slot = _try_spare(folder, count) if folder is not None else None
-            if slot is not None:
-                break
+            if folder is not None and (long or not _other_long_waits(folder)):
+                slot = _try_spare(folder, count)
+                if slot is not None:
+                    break
             time.sleep(POLL)
     finally:
         with _turn:
-            _queue.remove(ticket)
+            _queue.remove(entry)
+            _mark_long(folder, any(waiting[0] == 0 for waiting in _queue))
             _turn.notify_all()
     try:
         yield

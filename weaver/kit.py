@@ -44,7 +44,7 @@ RUNS = "runs.tsv"  # name, start and end in seconds since boot, CPU seconds: one
 _record = threading.Lock()
 
 
-def ngspice(deck, folder, name="deck", timeout=3600):
+def ngspice(deck, folder, name="deck", timeout=3600, long=False):
     """Run a deck in batch mode with one thread on a core of its own; returns the log text. A failed run raises.
 
     Lines that start with 'progress:' (the co-simulated logic prints them) go to stderr as they come."""
@@ -56,7 +56,7 @@ def ngspice(deck, folder, name="deck", timeout=3600):
     if "SPICE_USERINIT_DIR" not in environment:  # signoff gives its own start-up file, with one thread
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         environment["SPICE_USERINIT_DIR"] = str(folder)
-    with cores.core():
+    with cores.core(long):
         start = time.clock_gettime(time.CLOCK_BOOTTIME)
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL, text=True, errors="replace", env=environment)
