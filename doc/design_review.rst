@@ -145,7 +145,15 @@ own runs. Each names the run that covers it now, and what is still open.
        1d5b7c2 found phase codes 39, 39, 41 and 40 at tt, ss_cold, ss_hot and ff_hot, one below the
        last landing's, and tt gave 46.6 dB where codes 40 and 32 gave 52.6 dB. The 0.1 ns steps had
        moved the theta detector by about half a code towards the image null, so the search now shows
-       the detector null one code from the image null at tt. Open, in ``signoff/pending``.
+       the detector null one code from the image null at tt. The clean-clone CI run of commit
+       d77ff7d, on the same circuits and search deck on this host, found 39 and 32 at tt and
+       ss_cold and 41 and 33 at ss_hot as before, but 41 and 34 at ff_hot against 40 and 33, with
+       49.42 against 49.48 dB, and that of fab6834 the same codes as d77ff7d. Magic writes the
+       extracted capacitors in a different order in each extraction, and ngspice's time points
+       follow that order (a hand run of one deck gave identical output twice with one netlist and
+       other time points with the other), so IRR moved by 0.03 to 0.08 dB between the two runs with
+       the same codes; the netlist is not yet written in a fixed order (``signoff/pending``). Open,
+       in ``signoff/pending``.
    * - R12 comparator gain
      - A preamplifier gain near 9 divided the StrongARM's 10.9 mV offset to 1.2 mV, 0.37 degree.
      - serious
@@ -181,7 +189,8 @@ own runs. Each names the run that covers it now, and what is still open.
      - The IRR runs take the static codes at the operating point and subtract an RF-off run of the
        same codes. The image and RF-off runs of trimmed codes take steps of at most 20 ps, because
        longer steps read the image 5 dB high (reltol 1e-4 made the windows agree but not the answer).
-     - The trim bench prints IRR over 600 to 800 ns and 800 to 1000 ns. At codes 40 and 32 at tt
+     - The trim bench prints IRR over 600 to 800 ns and, as its check, 400 to 600 ns (until commit
+       1d5b7c2 the check window was 800 to 1000 ns and the runs went on to 1 us). At codes 40 and 32 at tt
        (extracted, one image run at 20 ps and one at 10 ps, run by hand on commit c04608a) the image
        read 9.16e-5 and 9.12e-5 V over the two windows, 9.15e-5 and 9.13e-5 V at 10 ps, against a
        wanted output of 3.844e-2 V: 52.5 dB in both windows. The figures of each corner are in the
@@ -189,7 +198,7 @@ own runs. Each names the run that covers it now, and what is still open.
    * - R17 trim CPU
      - The trim bench took 28.8 CPU-minutes a corner in the first landing.
      - moderate
-     - IRR runs side by side once the search is done. Four attempts at the CPU time so far. First,
+     - IRR runs side by side once the search is done. Five attempts at the CPU time so far. First,
        output capacitors on the LO1 limiter: 22 % fewer time points, but 0.04 degree more leak
        against signal, not kept. Second, each extracted transistor's fingers merged into one
        instance (172 devices of ML1 to ML4 down to 56): the block's own bench fell from 62 to 19
@@ -198,10 +207,11 @@ own runs. Each names the run that covers it now, and what is still open.
        5 dB high), and no RF-off run for the untrimmed codes. Fourth, one bit every 1.5 cycles,
        which cuts the search from 17 to 12.65 us (R26), while the 50 ps steps that R25 asks for cost
        the same as 0.1 ns at tt and 13 % more at ss_hot.
-     - Open, in ``signoff/pending``. In the clean-clone CI run of commit 1d5b7c2 the searches took
-       53 to 58 CPU-minutes and the trim benches 86 to 104, on a host where the search costs 251 to
-       273 CPU-seconds a simulated microsecond. At the 85 of the faster host the same search is
-       about 18 CPU-minutes.
+       Fifth, IRR runs that stop at 800 ns in place of 1 us (R22), a fifth less CPU for each.
+     - Open, in ``signoff/pending``. In the clean-clone CI run of commit fab6834 the searches took
+       57 to 59 CPU-minutes and the trim benches 83 to 98, on a host where the search costs 270 to
+       279 CPU-seconds a simulated microsecond (53 to 58 and 86 to 104 in the run of 1d5b7c2, at
+       251 to 273). At the 85 of the faster host the same search is about 18 CPU-minutes.
 
 
 The chain with ML1 to ML4 extracted was read in the same way, on its circuits, its benches and where
@@ -254,7 +264,13 @@ open and where it stands.
        44.831 dB. A least-squares fit of the 5 MHz tone and a slow drift in place of the RF-off run
        was tried on the same runs and read 40.3 to 40.4 dB at ss_cold and 52.4 to 52.5 dB at tt
        (first-order drift) against 44.8 and 52.6 dB, because the 30 to 430 MHz products leak into
-       a drift fitted over one IF period, so the RF-off runs stay.
+       a drift fitted over one IF period, so the RF-off runs stay. The IRR runs of the clean-clone
+       CI run of 1d5b7c2, which went on to 1 us, were read again over every 200 ns window from 200
+       ns on (trimmed, untrimmed and trimmed at 1.62 V, all four corners): from 400 ns on each case
+       stayed within 0.15 dB of its 600 to 800 ns figure, and from 200 ns it read up to 6 dB away.
+       The runs now stop at 800 ns, a fifth less CPU, and the window checked beside 600 to 800 ns
+       is 400 to 600 ns; on those runs the pair differed by 0.04 dB at tt, 0.05 at ss_cold, 0.14 at
+       ss_hot and 0.05 at ff_hot.
    * - R23 calibration current
      - ``calcurrent`` averaged 0.35 to 3.35 us, before the first strobe.
      - moderate
@@ -306,11 +322,20 @@ open and where it stands.
        core, a file lock of the quarter kept back (``weaver.cores``). The trim bench starts its
        untrimmed runs on spare cores while the search runs. One bit every 1.5 cycles and a 1 us
        power-up bring cal_done from 16.56 to 12.55 us after the start, and the search stops 0.1 us
-       after it, at 12.65 us.
+       after it, at 12.65 us. A trim bench lends its core to the others once it starts no more
+       runs, and holds its signoff job until no run holds the lent core. Long runs (20 ps) take
+       cores before short ones, within a bench and across benches. The IRR runs stop at 800 ns
+       (R22).
      - ``make cpu-record`` after the signoff run of CI prints each bench's CPU time, the most
        ngspice runs at once against the cores (it fails above them) and the search's CPU-seconds
-       for each simulated microsecond at each corner. In the clean-clone CI run of commit 1d5b7c2:
-       at most 8 runs at once on 8 cores, 251 to 273 CPU-seconds a simulated microsecond, 453
-       CPU-minutes and 82 minutes for the whole of ``.ci/run``, against the 80 allowed on this slower
-       host, so R26 stays open in ``signoff/pending``. The last 22 minutes are the six IRR runs of the
-       tt trim bench.
+       for each simulated microsecond at each corner. ``tests/test_cores.py`` checks the order of
+       runs, the lending and that a dead lender's core is never taken. In the clean-clone CI run of
+       commit fab6834: at most 8 runs at once on 8 cores, 270 to 279 CPU-seconds a simulated
+       microsecond, 446 CPU-minutes and 77.6 minutes for the whole of ``.ci/run``, against the 80
+       allowed on the slower host. The searches end 58 to 59 minutes into the weaver
+       configuration's run and the last IRR run 14.5 minutes after the last search. Three attempts
+       are recorded: the core pool and shorter calibration (82 minutes, commit 1d5b7c2), lending and
+       800 ns IRR runs (85.5 minutes, commit d77ff7d, while the host ran at 287 to 305), and long runs
+       first (fab6834). The 40 minutes aimed at on the faster host was not measured here. The two
+       signoff jobs that are not trim benches stand idle once the other benches are done, and a
+       command cannot tell that they are, so the IRR runs share six of the eight cores.

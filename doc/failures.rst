@@ -61,6 +61,19 @@ Search logic
   trim bench started all its IRR runs at once beside them, so one whole-chain run took 129 or 219
   CPU-seconds depending on the load. signoff now runs on three quarters of the cores, and a command
   bench's runs beyond its first take a spare core from a pool of file locks (``weaver.cores``).
+- With the pool alone, the last 22 minutes of CI were the tt trim bench's six IRR runs on three
+  cores, while the benches that had finished held their cores idle. A trim bench now lends its core
+  once it starts no more runs. In the CI run of d77ff7d its IRR runs were meant to take cores
+  longest first, but each run asked for its core only after writing its deck, so the threads raced
+  and tt's two wanted runs took cores before its image and RF-off runs; its last run started 580 s
+  after its search ended. A run now says whether it is long when it asks, the long runs of a bench
+  go first whatever the order of asking, and a short run takes no spare or lent core while another
+  bench has a long run waiting.
+- Two clean-clone CI runs on the same circuits read IRR up to 0.08 dB apart with the same codes, and
+  an earlier one found other codes at ff_hot. Magic writes the extracted block's 370 parasitic
+  capacitors in a different order in each extraction, and ngspice's time points follow the order of
+  the netlist: one deck gave identical output twice with one netlist and other time points with the
+  other. Not fixed yet; the netlist is to be written in a fixed order (``signoff/pending``).
 - The logic bench never cleared its count of cycles to cal_done between searches, so a late cal_done
   in one search would have been hidden by the count of the one before. The count is cleared before
   each search starts.

@@ -58,7 +58,7 @@ Every bench of `signoff/weaver.toml` simulates the extracted block.
 ## Results
 
 The table is the `table.md` that `signoff run signoff/weaver.toml` wrote in `make test`, run by
-`.ci/run` with an empty HOME in a clean clone of commit 1d5b7c2 on 2026-12-20. ML1 to ML4 are the
+`.ci/run` with an empty HOME in a clean clone of commit fab6834 on 2026-12-21. ML1 to ML4 are the
 extracted layout in every bench (each transistor's fingers merged), and every other block is the
 schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads (hence
 "on the schematic" in the status). Every row that is missed or not measured stands in
@@ -66,11 +66,11 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 44.99 | dB | ss_hot | 44.99 | 49.475 | met on the schematic |
-| IRR after the on-chip search, typical | at least 40 | 46.639 | dB | tt | 46.639 | 46.639 | met on the schematic |
-| IRR at mid-scale codes, printed | no limit | 31.835 | dB | tt | 31.474 | 31.943 | measured on the schematic (stretch) |
-| IRR after trim, stretch goal | at least 50 | 46.639 | dB | tt | 46.639 | 46.639 | missed on the schematic (stretch) |
-| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | 0.198 | dB | tt | 0.198 | 0.198 | met on the schematic (stretch) |
+| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 45.043 | dB | ss_hot | 45.043 | 49.341 | met on the schematic |
+| IRR after the on-chip search, typical | at least 40 | 46.653 | dB | tt | 46.653 | 46.653 | met on the schematic |
+| IRR at mid-scale codes, printed | no limit | 31.873 | dB | tt | 31.52 | 31.933 | measured on the schematic (stretch) |
+| IRR after trim, stretch goal | at least 50 | 46.653 | dB | tt | 46.653 | 46.653 | missed on the schematic (stretch) |
+| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | 0.238 | dB | tt | 0.238 | 0.238 | met on the schematic (stretch) |
 | most negative I/Q phase change | at most -5 | -6.6188 | deg | ss_hot vdd=1.62 | -9.8227 | -6.6188 | met on the schematic |
 | most positive I/Q phase change | at least 5 | 6.8478 | deg | ss_hot vdd=1.62 | 6.8478 | 10.126 | met on the schematic |
 | most negative I/Q gain change | at most -0.8 | -1.472 | dB | ss_cold vdd=1.62 | -2.0919 | -1.472 | met on the schematic |
@@ -80,7 +80,7 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 | share of dies with IRR of 40 dB or more after trim, in the model | at least 0.95 |  |  |  |  |  | not measured |
 | model IRR less transistor IRR, untrimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
 | model IRR less transistor IRR, trimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
-| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.948 | dB | ff_hot | 6.948 | 13.545 | met on the schematic |
+| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.907 | dB | ff_hot | 6.907 | 13.512 | met on the schematic |
 | supply current in calibration mode | at most 10 | 7.4497 | mA | tt | 7.4497 | 7.4497 | met on the schematic |
 | supply ramp from zero to bias within 2% of final | at most 10 | 0.98557 | us | ss_cold | 0.94595 | 0.98557 | met on the schematic |
 | self-checking search bench, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -89,19 +89,25 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 | worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The search gave codes 39 and 32 at tt, 39 and 32 at ss_cold, 41 and 33 at ss_hot and 40 and 33 at
-ff_hot, with cal_done at 12.55 us. IRR over the two windows (600 to 800 and 800 to 1000 ns) read
-46.64 and 46.61 dB at tt, 45.29 and 45.29 dB at ss_cold, 44.99 and 45.05 dB at ss_hot and 49.48 and
-49.61 dB at ff_hot. Untrimmed IRR, now from image runs at 20 ps, is 31.5 to 31.9 dB, with its two
-windows within 0.03 dB.
+The search gave codes 39 and 32 at tt, 39 and 32 at ss_cold, 41 and 33 at ss_hot and 41 and 34 at
+ff_hot, with cal_done at 12.55 us. IRR over 600 to 800 ns read 46.65 dB at tt, 45.31 at ss_cold,
+45.04 at ss_hot and 49.34 at ff_hot, and over the window checked beside it, 400 to 600 ns, 46.58,
+45.33, 44.85 and 49.33 dB. Untrimmed IRR is 31.5 to 31.9 dB, with its two windows within 0.08 dB.
 
-Each phase code is one below the one that the search found in the last landing (40, 40, 42 and 41).
-The search now steps at 50 ps, where its detectors read within 0.02 degree of 10 ps steps, while the
-0.1 ns steps of before read the theta detector 0.105 degree away at tt (`make search-step`). The
-search's answer now sits one code below the best-IRR code at tt, where codes 40 and 32 gave 52.6 dB
-in the last landing's CI and in the trim sweep, and the
-stretch goal of 50 dB at tt is missed with 46.6 dB. This is the detector null against the image null
-of design review R11, which stays open in `signoff/pending`.
+The search steps at 50 ps, where its detectors read within 0.02 degree of 10 ps steps, while the
+0.1 ns steps used before read the theta detector 0.105 degree away at tt (`make search-step`). Its
+answer sits one code below the best-IRR code at tt, where codes 40 and 32 gave 52.6 dB in an
+earlier landing's CI and in the trim sweep, so the stretch goal of 50 dB at tt is missed with
+46.7 dB. This is the detector null against the image null of design review R11, which stays open
+in `signoff/pending`.
+
+The extracted block's netlist lists its 370 parasitic capacitors in a different order in each
+extraction, and ngspice's answer moves with that order. Two clean-clone CI runs on this host with the
+same circuits (commits d77ff7d and fab6834) gave the same codes at every corner but IRR 0.03 to
+0.08 dB apart, and at ff_hot both gave codes 41 and 34 where the run of 1d5b7c2 gave 40 and
+33. The tt wanted deck run by hand over 0.3 us gave identical output twice with one netlist, and
+other time points with the netlist of the other run. This stands in `signoff/pending` until the netlist is written in a fixed
+order.
 
 ## Crossed corners
 
@@ -125,25 +131,31 @@ cpu-record`), which sums the CPU time that each ngspice run prints or that the t
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| calcurrent | 1 | 15.9 |
-| conversion | 4 | 8.4 |
-| mismatch | 20 | 51.4 |
+| calcurrent | 1 | 12.5 |
+| conversion | 4 | 9.9 |
+| mismatch | 20 | 62.0 |
 | startup | 4 | 0.1 |
-| trim | 4 | 365.5 |
-| trimrange | 4 | 2.1 |
-| fault ml1_uncrossed: conversion | 4 | 9.9 |
-| all | 41 | 453.3 |
+| trim | 4 | 351.5 |
+| trimrange | 4 | 2.0 |
+| fault ml1_uncrossed: conversion | 4 | 7.6 |
+| all | 41 | 445.6 |
 
 signoff ran six benches at once on the 8 cores (`-j` of three quarters of `nproc`), and the trim
-benches ran their further ngspice runs on the two cores kept back, so at most 8 ngspice runs were
-under way at once. The search took 251 to 273 CPU-seconds a simulated microsecond (251 at ss_cold,
-261 at tt, 265 at ss_hot, 273 at ff_hot), which marks this host as the slower of the two met so far
-(near 85 on the faster one). Each search simulates 12.65 us and took 53 to 58 CPU-minutes, and each
-trim bench 86 to 104 (104 at tt, with its 1.62 V runs). The whole of `.ci/run` took 82 minutes on
-8 cores, against the 80 minutes allowed on the slower host and the 40 aimed at on the faster one.
-The searches end after about 56 minutes, and the last 22 minutes of the trim bench at tt are its six
-IRR runs on its own core and the two spare ones. The untrimmed runs take the spare cores while the
-searches run.
+benches ran their further ngspice runs on the two cores kept back and on the cores that trim benches
+lend once they start no more runs, so at most 8 ngspice runs were under way at once. The search took
+270 to 279 CPU-seconds a simulated microsecond (270 at ss_cold, 277 at ss_hot, 279 at tt and
+ff_hot), which marks this host as the slower of the two met so far (near 85 on the faster one). Each
+search simulates 12.65 us and took 57 to 59 CPU-minutes, and each trim bench 83 to 98 (98 at tt, with
+its 1.62 V runs). The whole of `.ci/run` took 77.6 minutes on 8 cores, against the 80 minutes allowed
+on the slower host and the 40 aimed at on the faster one. The searches end after 58 to 59 minutes of
+the weaver configuration's run, the last IRR run 14.5 minutes after the last search, and the fault's
+four conversion runs take the last 2 minutes.
+
+The run before it, of commit d77ff7d on the same host earlier that day, took 85.5 minutes and 486
+CPU-minutes while the host ran slower (287 to 305 CPU-seconds a simulated microsecond, with 12 % of
+the CPU time taken by the hypervisor in one reading). There the IRR runs of a bench took cores in the
+order their threads reached the pool, and tt's last run started 580 s after its search (see
+`doc/failures.rst`).
 
 ## Tools
 
@@ -163,7 +175,7 @@ On a fresh machine each of these two commands does all the set-up it needs:
 | Command | What it does |
 |---|---|
 | `make trim` | The search on the whole chain at tt with ML1 to ML4 extracted, as in CI, printing the netlist of each block and the calibration cycle it has reached, then IRR measured from its codes and at mid-scale on every core. On a clean clone of commit 1d5b7c2 with an empty HOME it exited 0 after 70 minutes and 112 CPU-minutes on this host, with codes 39 and 32 and 46.63 dB |
-| `make test` | The layout, the measurement tests, the logic test, then `signoff run` on each configuration in `signoff/`, the open items and the CPU record (82 minutes on 8 cores of the slower host) |
+| `make test` | The layout, the measurement tests, the logic test, then `signoff run` on each configuration in `signoff/`, the open items and the CPU record (77.6 minutes on 8 cores of the slower host) |
 
 More runs are in the Makefile:
 
