@@ -154,16 +154,7 @@ class OrderAndLendingTest(unittest.TestCase):
         lent = self.folder / f"lent.{os.getpid()}"
         self.assertTrue(self.wait_for(lent))
 
-        holding, release = threading.Event(), threading.Event()
-
-        def own_run():
-            with cores.core():
-                holding.set()
-                release.wait(10)
-
-        owner = threading.Thread(target=own_run)
-        owner.start()
-        self.assertTrue(holding.wait(5))
+        release, owner = self.hold_own_core()
         with cores.core():  # the own core is taken and there are no spares, so this run holds the lent slot
             self.assertIsNone(cores._lock_if_present(lent))
             fcntl.flock(busy, fcntl.LOCK_UN)  # the other command is done
