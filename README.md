@@ -203,4 +203,4 @@ More runs are in the Makefile:
 | `weaver/` | Python: trim and sweep commands, the measurements, the finger merge of the extraction, the gm/ID sweep, the CPU record |
 | `signoff/` | The configurations, the locked limits and the open items |
 | `tests/` | Measurement and logic tests, planted faults |
-| `doc/` | Design review, design failures and the layout figure |
+| `doc/` | Design review, design failures, the tester trim procedure and the layout figure |
