@@ -9,8 +9,8 @@ logic bench ``tests/rtl/tb_trim_sar.sv`` checks the same schedule (``make test-l
 Conditions
 ----------
 
-- ``vdd`` and ``dvdd`` within 1.62 to 1.98 V, the bias settled (the startup bench gives under 1 us
-  from a supply ramp at every corner).
+- ``vdd`` and ``dvdd`` within 1.62 to 1.98 V, the bias settled (the startup bench gave 0.99 us or
+  less from a supply ramp at every corner, on the schematic, in the clean-clone CI run of fab6834).
 - LO1 (380 MHz) and LO2 (50 MHz) running at their normal levels on all eight LO pins. The search
   measures the products of the LO1 leak of the RF mixers, so both LOs must run; the RF source may
   stay connected, because ``cal_en`` high turns the RF port off.
@@ -40,7 +40,8 @@ edge after it, 500 ns apart.
 7. E15 to E24: six gain bits on the same schedule, the phase code held at its result.
 8. E24: ``cal_done`` rises, and ``cal_phase[5:0]`` and ``cal_gain[5:0]`` take the codes found.
    E24 comes 12.0 us after E0, so ``cal_done`` is high at most 12.5 us after ``cal_en`` rises (the
-   whole-chain search bench, with ``cal_en`` at 0.3 us, reads ``cal_done`` at 12.55 us).
+   whole-chain search of the trim bench, with ``cal_en`` at 0.3 us, read ``cal_done`` at 12.55 us at
+   every corner in the clean-clone CI run of fab6834).
 
 Reading the codes
 -----------------
