@@ -41,7 +41,7 @@ edge after it, 500 ns apart.
 8. E24: ``cal_done`` rises, and ``cal_phase[5:0]`` and ``cal_gain[5:0]`` take the codes found.
    E24 comes 12.0 us after E0, so ``cal_done`` is high at most 12.5 us after ``cal_en`` rises (the
    whole-chain search of the trim bench, with ``cal_en`` at 0.3 us, read ``cal_done`` at 12.55 us at
-   every corner in the clean-clone CI run of fab6834).
+   every corner in the clean-clone CI run of d77ff7d, on the same search).
 
 Reading the codes
 -----------------
