@@ -77,7 +77,7 @@ Search logic
 - The clean-clone CI run of ab98b2f, the same product code as fab6834, failed: at ff_hot the search
   found codes 41 and 33 (41 and 34 in the two runs before it), which gave 69.17 dB over 600 to 800
   ns and 68.72 dB over 400 to 600 ns, and the trim command's window check (0.3 dB) stopped the bench.
-  Near 69 dB the image is about 35 times smaller than at 45 dB, so the same residual settling moves
+  Near 69 dB the image is about 16 times smaller in amplitude than at 45 dB, so the same residual settling moves
   it by more decibels. Not fixed yet: the extraction order that lets the codes change between runs
   is to be fixed first, and the window check at a deep null examined on the runs then.
 - The logic bench never cleared its count of cycles to cal_done between searches, so a late cal_done
