@@ -73,13 +73,20 @@ Search logic
   an earlier one found other codes at ff_hot. Magic writes the extracted block's 370 parasitic
   capacitors in a different order in each extraction, and ngspice's time points follow the order of
   the netlist: one deck gave identical output twice with one netlist and other time points with the
-  other. Not fixed yet; the netlist is to be written in a fixed order (``signoff/pending``).
+  other. ``weaver.fingers`` now writes each capacitor with its two nodes sorted, sorts the
+  capacitors and numbers them again, and sorts the devices; two extractions of the same layout give
+  one merged netlist, byte for byte (tests/test_fingers.py, and two extractions run by hand).
 - The clean-clone CI run of ab98b2f, the same product code as fab6834, failed: at ff_hot the search
   found codes 41 and 33 (41 and 34 in the two runs before it), which gave 69.17 dB over 600 to 800
   ns and 68.72 dB over 400 to 600 ns, and the trim command's window check (0.3 dB) stopped the bench.
-  Near 69 dB the image is about 16 times smaller in amplitude than at 45 dB, so the same residual settling moves
-  it by more decibels. Not fixed yet: the extraction order that lets the codes change between runs
-  is to be fixed first, and the window check at a deep null examined on the runs then.
+  Near 69 dB the image is about 16 times smaller in amplitude than at 45 dB, so the same error moves
+  it by more decibels. Read again over every 200 ns window of those runs, the image less its RF-off
+  partner still held a drift of about 13 uV per us: the image tone moves the DC levels of the chain
+  as well, which the RF-off run does not. Over one IF period a drift of slope b reads as a tone of
+  b T / pi, here about 0.8 uV against an image of 7 uV, and windows of 200 ns starting every 50 ns
+  from 400 ns read 68.7 to 70.9 dB. The IRR runs now take the drift away by a fit to the output's mean over each
+  IF period, in place of the RF-off run (``measure.tone_over_drift``), and stop at 1 us with the
+  windows from 600 and 800 ns.
 - The logic bench never cleared its count of cycles to cal_done between searches, so a late cal_done
   in one search would have been hidden by the count of the one before. The count is cleared before
   each search starts.

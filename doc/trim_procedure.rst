@@ -66,4 +66,5 @@ Checking the trim
 With the codes on the static pins, a tone at 435 MHz and one at 325 MHz of the same level at
 ``rf_in``, one after the other, give the wanted and the image 5 MHz outputs at ``if_p`` and
 ``if_n``; their ratio is the IRR. The trim bench measures it in this way on the whole chain at every
-corner, with an RF-off run of the same codes subtracted (README, Results).
+corner, with the slow drift of the output's DC levels fitted over each IF period and taken away
+before the tone is read (README, Results).

@@ -48,6 +48,40 @@ class MergeTest(unittest.TestCase):
         self.assertEqual(lines.index("+ tail"), lines.index(".subckt pair vdd vss in_p in_n out_p out_n") + 1)
 
 
+class OrderTest(unittest.TestCase):
+    """The extraction writes capacitors and fingers in another order each time; the output must not change."""
+
+    CAPS = ["C1 vdd out_n 0.25f", "C2 in_p tail 0", "C3 out_n out_p 2.5f"]
+
+    def text(self, caps, devices_reversed=False):
+        lines = CASE.read_text().split("\n")
+        devices = [line for line in lines if line.startswith("X")]
+        if devices_reversed:
+            devices.reverse()
+        others = [line for line in lines if not line.startswith(("X", "C"))]
+        return "\n".join(others[:3] + devices + caps + others[3:])
+
+    def test_two_orders_give_one_netlist(self):
+        first = fingers.merge_netlist(self.text(["C0 out_p vss 1.5f"] + self.CAPS), "pair")
+        swapped = ["C9 tail in_p 0", "C0 out_p out_n 2.5f", "C4 vss out_p 1.5f", "C7 out_n vdd 0.25f"]
+        second = fingers.merge_netlist(self.text(swapped, devices_reversed=True), "pair")
+        self.assertEqual(first, second)
+
+    def test_capacitors_numbered_in_node_order(self):
+        lines = fingers.merge_netlist(self.text(["C0 out_p vss 1.5f"] + self.CAPS), "pair").split("\n")
+        caps = [line for line in lines if line.startswith("C")]
+        self.assertEqual(caps, ["C0 in_p tail 0", "C1 out_n out_p 2.5f", "C2 out_n vdd 0.25f", "C3 out_p vss 1.5f"])
+
+    def test_one_pair_twice_fails(self):
+        with self.assertRaises(NetlistError):
+            fingers.merge_netlist(self.text(["C0 out_p vss 1.5f", "C1 vss out_p 0.5f"]), "pair")
+
+    def test_garbled_capacitor_fails(self):
+        for cap in ("C1 out_p vss", "C1 out_p vss 1.5x", "C1 out_p vss 1f m=2"):
+            with self.assertRaises(NetlistError):
+                fingers.merge_netlist(self.text(["C0 out_p vss 1.5f", cap]), "pair")
+
+
 class BadInputTest(unittest.TestCase):
     def test_missing_cell(self):
         with self.assertRaises(NetlistError):

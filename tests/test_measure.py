@@ -47,48 +47,72 @@ class ToneTest(unittest.TestCase):
             measure.tone(self.time, self.signal(0.3, 0.0), 5e6, 200e-9, 400e-9)
 
 
-class ToneLessDriftTest(unittest.TestCase):
+class PeriodMeansTest(unittest.TestCase):
     def setUp(self):
         self.time = jittered_time(1000e-9, 0.02e-9)
 
-    def signal(self, amplitude, phase, slope):
+    def test_tones_of_the_if_grid_average_out(self):
         t = self.time
-        return (0.9 + slope * t + amplitude * np.cos(2 * np.pi * 5e6 * t + phase) + 2e-6 * np.cos(2 * np.pi * 330e6 * t)
-                + 2e-6 * np.cos(2 * np.pi * 430e6 * t + 0.5))
+        value = 0.3 + 4e3 * t + 1e-3 * np.cos(2 * np.pi * 5e6 * t) + 2e-3 * np.cos(2 * np.pi * 105e6 * t + 1) + 2e-3 * np.sin(2 * np.pi * 430e6 * t)
+        centers = np.array([300e-9, 512e-9, 700e-9])
+        np.testing.assert_allclose(measure.period_means(t, value, 200e-9, centers), 0.3 + 4e3 * centers, atol=2e-8)
+
+    def test_period_outside_run_fails(self):
+        for centers in ([50e-9], [950e-9]):
+            with self.assertRaises(MeasureError):
+                measure.period_means(self.time, np.ones_like(self.time), 200e-9, centers)
+
+
+class ToneOverDriftTest(unittest.TestCase):
+    def setUp(self):
+        self.time = jittered_time(1000e-9, 0.02e-9)
+        self.time = self.time[self.time <= 1000e-9]
+        self.time[-1] = 1000e-9
+
+    def signal(self, amplitude, phase, slope, settling=0.0):
+        """A small 5 MHz tone under the chain's other output tones, which are 50 dB larger, and a drift."""
+        t = self.time
+        return (0.9 + slope * t + settling * np.exp(-t / 2e-6) + amplitude * np.cos(2 * np.pi * 5e6 * t + phase)
+                + 2e-3 * np.cos(2 * np.pi * 105e6 * t) + 4e-4 * np.cos(2 * np.pi * 230e6 * t + 0.3)
+                + 2e-3 * np.cos(2 * np.pi * 430e6 * t + 0.5))
 
     def test_tone_beside_ramp(self):
-        value = self.signal(1e-4, 0.7, 5e1)  # 10 uV of ramp over the window
-        found = measure.tone_less_drift(self.time, value, 5e6, 600e-9, 800e-9)
-        self.assertAlmostEqual(abs(found), 1e-4, delta=2e-7)
-        self.assertAlmostEqual(np.angle(found), 0.7, delta=3e-3)
-        # the plain transform reads the ramp as a tone of several microvolts
-        self.assertGreater(abs(measure.tone(self.time, value, 5e6, 600e-9, 800e-9) - 1e-4 * np.exp(0.7j)), 2e-6)
+        value = self.signal(7e-6, 0.7, 5e1)  # 10 uV of ramp over the window, 1.4 times the tone
+        for window in ((600e-9, 800e-9), (800e-9, 1000e-9)):
+            found = measure.tone_over_drift(self.time, value, 5e6, *window)
+            self.assertAlmostEqual(abs(found), 7e-6, delta=7e-8)
+            self.assertAlmostEqual(np.angle(found), 0.7, delta=0.01)
+            # the plain transform reads the ramp as a tone of j b T / pi, 3.2 uV
+            self.assertAlmostEqual(measure.tone(self.time, value, 5e6, *window) - 7e-6 * np.exp(0.7j), 50 * 200e-9 / np.pi * 1j, delta=1e-7)
 
     def test_tone_beside_settling(self):
-        value = self.signal(1e-4, -2.0, 0.0) + 4e-4 * np.exp(-self.time / 480e-9)
-        found = measure.tone_less_drift(self.time, value, 5e6, 600e-9, 800e-9, order=3)
-        self.assertAlmostEqual(abs(found), 1e-4, delta=5e-7)
-        self.assertAlmostEqual(np.angle(found), -2.0, delta=5e-3)
+        value = self.signal(7e-6, -2.0, 0.0, settling=-2e-4)
+        found = measure.tone_over_drift(self.time, value, 5e6, 800e-9, 1000e-9)
+        self.assertAlmostEqual(abs(found), 7e-6, delta=7e-8)
+        self.assertAlmostEqual(np.angle(found), -2.0, delta=0.01)
 
     def test_sign_of_tone_and_falling_ramp(self):
         value = 2e-4 * np.sin(2 * np.pi * 5e6 * self.time) - 1e2 * self.time
-        found = measure.tone_less_drift(self.time, value, 5e6, 800e-9, 1000e-9)
-        self.assertAlmostEqual(found.real, 0.0, delta=5e-7)
-        self.assertAlmostEqual(found.imag, -2e-4, delta=5e-7)
-        negative = measure.tone_less_drift(self.time, -value, 5e6, 800e-9, 1000e-9)
-        self.assertAlmostEqual(negative.imag, 2e-4, delta=5e-7)
+        found = measure.tone_over_drift(self.time, value, 5e6, 600e-9, 800e-9)
+        self.assertAlmostEqual(found.real, 0.0, delta=5e-8)
+        self.assertAlmostEqual(found.imag, -2e-4, delta=5e-8)
+        negative = measure.tone_over_drift(self.time, -value, 5e6, 600e-9, 800e-9)
+        self.assertAlmostEqual(negative.imag, 2e-4, delta=5e-8)
 
     def test_missing_or_broken_input_fails(self):
         value = self.signal(1e-4, 0.0, 0.0)
         broken = value.copy()
         broken[len(broken) // 2] = math.nan
+        short = self.time >= 790e-9
         for arguments in ((self.time, broken, 5e6, 600e-9, 800e-9), (self.time[:-5], value, 5e6, 600e-9, 800e-9),
                           (self.time, value, 5e6, 900e-9, 1100e-9), (self.time, value, 5e6, 800e-9, 600e-9),
-                          (self.time, value, 5e6, 600e-9, 700e-9), (np.array([]), np.array([]), 5e6, 600e-9, 800e-9)):
+                          (self.time, value, 5e6, 600e-9, 700e-9), (np.array([]), np.array([]), 5e6, 600e-9, 800e-9),
+                          (self.time[short], value[short], 5e6, 800e-9, 1000e-9), (self.time, value, 0.0, 600e-9, 800e-9)):
             with self.assertRaises(MeasureError):
-                measure.tone_less_drift(*arguments)
-        with self.assertRaises(MeasureError):
-            measure.tone_less_drift(self.time, value, 5e6, 600e-9, 800e-9, order=-1)
+                measure.tone_over_drift(*arguments)
+        for order in (-1, 4, 1.0):
+            with self.assertRaises(MeasureError):
+                measure.tone_over_drift(self.time, value, 5e6, 600e-9, 800e-9, order=order)
 
 
 class RejectionTest(unittest.TestCase):

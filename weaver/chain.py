@@ -17,12 +17,14 @@ CLOCK_EDGE = 50.5e-9  # first rising clock edge, mid-ramp
 CLOCK_PERIOD = 500e-9
 DONE_CYCLE = 24  # cal_done rises this many rising edges after the first that sees cal_en
 AFTER_DONE = 0.1e-6  # the search run stops this long after cal_done
-# IRR windows, whole periods of every tone. In the trim runs of the clean-clone CI run of 1d5b7c2
-# (ML1 to ML4 extracted), which went on to 1 us, every case read within 0.15 dB of its 600 to 800 ns
-# figure in each 200 ns window from 400 ns on, at all four corners; from 200 ns it read up to 6 dB
-# away. The runs stop at the end of WINDOW, and the earlier window is the one checked beside it.
-WINDOW = (600e-9, 800e-9)
-EARLY_WINDOW = (400e-9, 600e-9)
+# IRR windows, whole periods of every tone, read after the drift is taken away (measure.tone_over_drift).
+# In the trim runs of the clean-clone CI run of ab98b2f, which stopped at 800 ns, each 200 ns window
+# from 450 ns on read within 0.06 dB of the 600 to 800 ns figure for every case at all four corners
+# but one: the trimmed image of 7 uV at ff_hot (70.4 dB), within 0.26 dB. The window from 400 ns read
+# up to 0.9 dB away there. The runs stop at 1 us, at the end of WINDOW, and the window before it is
+# the one checked beside it.
+WINDOW = (800e-9, 1000e-9)
+EARLY_WINDOW = (600e-9, 800e-9)
 STATIC = kit.ROOT / "benches/static_logic.inc"
 
 STD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -96,7 +98,6 @@ class Drive:
     cal_at: float = None  # cal_en rise, or None to stay in normal mode
     logic_lag: float = 0.0  # the logic sees cal_en this much later
     vdd: float = None
-    precise: bool = False  # an RF-off partner run for a trimmed image near 1e-4 V
     stop: float = WINDOW[1]
     saves: list = field(default_factory=lambda: ["v(if_p)", "v(if_n)", "v(rf_in)"])
 
@@ -154,7 +155,8 @@ IMAGE_STEP = 20e-12
 
 
 def output_tones(setup, name, drive, windows, step, frequency=IF_HZ):
-    """Complex amplitude of if_p - if_n at one frequency over each window, from a run with steps of at most step.
+    """Complex amplitude of if_p - if_n at one frequency over each window, less the slow drift, from a
+    run with steps of at most step.
 
     The static pins reach the code drivers directly, so the codes are present at the operating point
     and only the RF tone's own start settles in the run."""
@@ -164,34 +166,33 @@ def output_tones(setup, name, drive, windows, step, frequency=IF_HZ):
     run(setup, name, deck(setup, drive, name, control, logic=STATIC), long=step < WANTED_STEP)
     table = measure.read_table(table_path, drive.saves)
     difference = table["v(if_p)"] - table["v(if_n)"]
-    return [measure.tone(table["scale"], difference, frequency, start, stop) for start, stop in windows]
+    return [measure.tone_over_drift(table["scale"], difference, frequency, start, stop) for start, stop in windows]
 
 
 def irr_runs(setup, cases):
     """IRR of each named Drive over WINDOW and EARLY_WINDOW, with all runs side by side, the longest first.
 
     The LO drives start at time zero and shift the DC levels of the coupling networks, which settle
-    over microseconds. An RF-off run of the same codes holds exactly that drift, so its output is
-    subtracted from the 435 and 325 MHz runs of a precise case before their ratio is taken. A case
-    that is not precise (the image near 30 dB down) takes no RF-off run, because that drift is 1e-5 V
-    against an image of 1e-3 V."""
+    over microseconds. That drift, slow beside the 5 MHz IF, is fitted to the output's mean over each
+    IF period and taken away before the tone is read (measure.tone_over_drift). It replaced an RF-off
+    partner run of the same codes, whose output was taken from the tone runs: the image tone moves the
+    DC levels as well, and with a trimmed image of 7 uV at ff_hot the RF-off figures of the windows
+    from 400 and 600 ns read 68.7 and 69.2 dB, where the drift fit reads within 0.26 dB from 450 ns on."""
     # With steps of up to 0.1 ns the I and Q paths take different integration errors from the 380 MHz
     # products. A trimmed image near 1e-4 V read 5 dB high at tt, at reltol 1e-4 too, and the two
-    # windows of an untrimmed image read 32.5 and 30.9 dB. Every image and RF-off run therefore takes
-    # steps of at most 20 ps, which gave a trimmed image within 1 % of 10 ps steps at tt and within
-    # 0.1 % at ss_cold. The wanted output lies 40 dB or more above that error.
-    steps = {"wanted": WANTED_STEP, "image": IMAGE_STEP, "off": IMAGE_STEP}
-    tones = {"wanted": WANTED_HZ, "image": IMAGE_HZ, "off": 0.0}
+    # windows of an untrimmed image read 32.5 and 30.9 dB. Every image run therefore takes steps of at
+    # most 20 ps, which gave a trimmed image within 1 % of 10 ps steps at tt and within 0.1 % at
+    # ss_cold. The wanted output lies 40 dB or more above that error.
+    steps = {"wanted": WANTED_STEP, "image": IMAGE_STEP}
+    tones = {"wanted": WANTED_HZ, "image": IMAGE_HZ}
     runs = [(name, tone_name, Drive(**{**drive.__dict__, "rf_hz": frequency}))
-            for name, drive in cases.items() for tone_name, frequency in tones.items() if drive.precise or tone_name != "off"]
+            for name, drive in cases.items() for tone_name, frequency in tones.items()]
     runs.sort(key=lambda run: steps[run[1]])  # the 20 ps runs take twice the CPU of a wanted run; cores go in this order
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {(name, tone_name): pool.submit(output_tones, setup, f"{name}_{tone_name}", drive, (WINDOW, EARLY_WINDOW), steps[tone_name])
                    for name, tone_name, drive in runs}
         found = {key: future.result() for key, future in futures.items()}
-    none = (0.0, 0.0)
-    return {name: tuple(measure.irr_less_off(wanted, image, off)
-                        for wanted, image, off in zip(found[name, "wanted"], found[name, "image"], found.get((name, "off"), none)))
+    return {name: tuple(measure.irr_db(wanted, image) for wanted, image in zip(found[name, "wanted"], found[name, "image"]))
             for name in cases}
 
 

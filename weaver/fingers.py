@@ -40,7 +40,8 @@ def merge(lines):
     Fingers count as parallel when model, gate, body, w and l agree and drain and source are the same
     pair in either order. m=N with mult=N keeps one mismatch draw of N fingers' area, as the fingers'
     own draws average to. Instances with every terminal on one net (shorted dummies) are dropped.
-    Resistors stay unit by unit, because ngspice loses m on the kit's width-named resistor wrappers
+    Kept instances are sorted by nets and values and the merged ones by their key, so the order of the
+    extraction's devices does not reach the simulation. Resistors stay unit by unit, because ngspice loses m on the kit's width-named resistor wrappers
     (sky130_fd_pr__res_high_po_1p41) in some netlists and then simulates one unit."""
     kept, groups = [], {}
     for line in lines:
@@ -58,7 +59,7 @@ def merge(lines):
         groups.setdefault(key, []).append(parameters)
 
     merged = []
-    for index, (key, members) in enumerate(groups.items()):
+    for index, (key, members) in enumerate(sorted(groups.items(), key=lambda item: [str(part) for part in item[0]])):
         count = len(members)
         parameters = dict(members[0])
         for name in GEOMETRY:
@@ -66,7 +67,29 @@ def merge(lines):
                 parameters[name] = f"{sum(number(member.get(name, '0')) for member in members) / count:.6g}"
         parameters["m"] = parameters["mult"] = str(count)
         merged.append(f"XM{index} {' '.join(key[1:5])} {key[0]} " + " ".join(f"{name}={value}" for name, value in parameters.items()))
-    return kept + merged
+    return sorted(kept, key=lambda line: (line.split()[1:], line.split()[0])) + merged
+
+
+def capacitors(lines):
+    """Capacitors in one fixed order, whatever order the extraction wrote them in.
+
+    Magic writes the coupling capacitors in a different order at each extraction, and with the two
+    nodes of a pair either way round. ngspice's time points follow the order of the netlist, so the
+    same layout gave IRR 0.03 to 0.08 dB apart and other trim codes at ff_hot. Each pair is written with
+    its nodes sorted, the pairs are sorted, and the names are numbered again from C0."""
+    found = []
+    for line in lines:
+        device, _, comment = line.partition("$")  # Magic marks a cap to substrate "$ **FLOATING"
+        words = device.split()
+        if len(words) != 4:
+            raise NetlistError(f"capacitor not as two nodes and a value: {line}")
+        number(words[3])
+        first, second = sorted(words[1:3])
+        found.append((first, second, words[3], f" ${comment}" if comment else ""))
+    pairs = [cap[:2] for cap in found]
+    if len(set(pairs)) != len(pairs):
+        raise NetlistError("two capacitors on one pair of nodes")
+    return [f"C{index} {first} {second} {value}{comment}" for index, (first, second, value, comment) in enumerate(sorted(found))]
 
 
 def merge_netlist(text, cell):
@@ -83,10 +106,11 @@ def merge_netlist(text, cell):
         start += 1
         body = body[1:]
     devices = [line for line in body if line[:1].lower() == "x"]
-    rest = [line for line in body if line[:1].lower() != "x"]
+    caps = [line for line in body if line[:1].lower() == "c"]
+    rest = [line for line in body if line[:1].lower() not in ("x", "c")]
     if not devices:
         raise NetlistError(f"subcircuit {cell} holds no devices")
-    return "\n".join(lines[:start + 1] + rest + merge(devices) + lines[ends[0]:])
+    return "\n".join(lines[:start + 1] + rest + capacitors(caps) + merge(devices) + lines[ends[0]:])
 
 
 def main(argv=None):

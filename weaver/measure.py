@@ -54,35 +54,46 @@ def tone(time, value, frequency, start, stop):
     return 2 * np.trapezoid(product, grid) / (stop - start)
 
 
-def tone_less_drift(time, value, frequency, start, stop, order=2):
-    """Complex peak amplitude of one tone, as tone() gives it, from a least-squares fit over the window of
-    that tone and a polynomial of the given order in time, which takes up a slow drift."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if not (isinstance(order, int) and 0 <= order <= 5):
-        raise MeasureError(f"drift order {order!r} is not 0 to 5")
+def period_means(time, value, period, centers):
+    """Mean of value over one period centred on each of centers, from the running trapezoid integral.
+
+    Every steady tone at a multiple of 1 / period averages to nothing, so what is left is the drift."""
+    time, value, centers = np.asarray(time, float), np.asarray(value, float), np.asarray(centers, float)
     if time.size < 2 or time.shape != value.shape or np.any(np.diff(time) <= 0):
         raise MeasureError("time does not rise steadily beside one value a time point")
     if not np.all(np.isfinite(value)):
         raise MeasureError("a value is not finite")
-    if not stop > start or (stop - start) * frequency < 1:
-        raise MeasureError(f"window {start:g} to {stop:g} s holds less than one period of {frequency:g} Hz")
-    if time[0] > start or time[-1] < stop * (1 - 1e-9):
-        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, value)
-    if grid.size < 2 * order + 8:
-        raise MeasureError(f"{grid.size} time points are too few for the fit")
+    if not period > 0 or centers.min() - period / 2 < time[0] or centers.max() + period / 2 > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"a period of {period:g} s about the centres reaches outside the run ({time[0]:g} to {time[-1]:g} s)")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    ends = np.clip(centers + period / 2, time[0], time[-1])
+    return (np.interp(ends, time, integral) - np.interp(centers - period / 2, time, integral)) / period
 
-    # Trapezoid weights make the fit one over time, not over time points, because the steps vary.
-    widths = np.diff(grid)
-    weights = np.sqrt(np.concatenate(([widths[0]], widths[:-1] + widths[1:], [widths[-1]])) / 2)
-    angle = 2 * np.pi * frequency * grid
+
+def tone_over_drift(time, value, frequency, start, stop, order=2, centers=201):
+    """Complex peak amplitude of one tone, as tone() gives it, after a slow drift is taken away.
+
+    Every tone at the output of the chain is a multiple of the 5 MHz IF (LO1 380, LO2 50, RF 435 and
+    325 MHz), so the mean over one IF period holds the drift alone. A polynomial of the given order
+    fitted to those means, from half a period before the window to half a period after it as far as
+    the run allows, is the drift; it is taken from the samples before the tone is read. A drift of
+    slope b over a window of one period T would otherwise add j b T / pi to the tone."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not (isinstance(order, int) and 0 <= order <= 3):
+        raise MeasureError(f"drift order {order!r} is not 0 to 3")
+    if not frequency > 0:
+        raise MeasureError(f"frequency {frequency!r} is not positive")
+    period = 1 / frequency
+    if time.size < 2 or time.shape != value.shape:
+        raise MeasureError("one value a time point is needed")
+    low = max(start - period / 2, time[0] + period / 2)
+    high = min(stop + period / 2, time[-1] - period / 2)
+    if high - low < period * (1 - 1e-9):
+        raise MeasureError(f"the run ({time[0]:g} to {time[-1]:g} s) holds less than one period of drift means about {start:g} to {stop:g} s")
     middle, half = (start + stop) / 2, (stop - start) / 2
-    columns = [np.cos(angle), np.sin(angle)] + [((grid - middle) / half) ** power for power in range(order + 1)]
-    basis = np.stack(columns, axis=1)
-    solution = np.linalg.lstsq(basis * weights[:, None], samples * weights, rcond=None)[0]
-    return complex(solution[0], -solution[1])
+    where = np.linspace(low, high, centers)
+    drift = np.polynomial.Polynomial.fit((where - middle) / half, period_means(time, value, period, where), order, domain=[-1, 1])
+    return tone(time, value - drift((time - middle) / half), frequency, start, stop)
 
 
 def irr_db(wanted, image):

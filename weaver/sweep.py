@@ -54,9 +54,9 @@ def flip_code(setup, trim, other_code, errors, jobs):
 
 def irr_over_codes(setup, trim, codes, other_code, errors, jobs):
     other = "gain" if trim == "phase" else "phase"
-    cases = {f"irr_{trim}_{code}": chain.Drive(**{f"{trim}_code": code, f"{other}_code": other_code}, precise=True, **errors) for code in codes}
-    # Each case is three ngspice runs side by side.
-    with ThreadPoolExecutor(max_workers=max(1, jobs // 3)) as pool:
+    cases = {f"irr_{trim}_{code}": chain.Drive(**{f"{trim}_code": code, f"{other}_code": other_code}, **errors) for code in codes}
+    # Each case is two ngspice runs side by side.
+    with ThreadPoolExecutor(max_workers=max(1, jobs // 2)) as pool:
         found = dict(zip(cases, pool.map(lambda name: chain.irr_runs(setup, {name: cases[name]})[name], cases)))
     return {code: found[f"irr_{trim}_{code}"] for code in codes}
 

@@ -5,6 +5,8 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 from . import chain, cores, kit, measure
 
 WINDOW_AGREEMENT_DB = 0.3  # IRR of the two adjacent windows
@@ -29,16 +31,20 @@ def search_step(setup, name):
     return found[1] if found else "unknown"
 
 
-def fitted_tones(setup, name, windows):
-    """The IF tone of one run over each window, fitted beside a slow drift in place of an RF-off run."""
-    table = measure.read_table(setup.folder / f"{name}.dat", ["v(if_p)", "v(if_n)"])
-    difference = table["v(if_p)"] - table["v(if_n)"]
-    return [measure.tone_less_drift(table["scale"], difference, chain.IF_HZ, start, stop) for start, stop in windows]
+def less_off_tones(setup, name, windows):
+    """The IF tone of one run less the RF-off run over each window: as it is, and with the drift fit too."""
+    read = lambda run: measure.read_table(setup.folder / f"step_{run}.dat", ["v(if_p)", "v(if_n)"])
+    table, off = read(name), read("off")
+    time = table["scale"]
+    difference = table["v(if_p)"] - table["v(if_n)"] - np.interp(time, off["scale"], off["v(if_p)"] - off["v(if_n)"])
+    return ([measure.tone(time, difference, chain.IF_HZ, start, stop) for start, stop in windows],
+            [measure.tone_over_drift(time, difference, chain.IF_HZ, start, stop) for start, stop in windows])
 
 
 def step_check(setup, phase, gain, errors):
     """One image run at half the image step beside one at the image step, from static codes, with the
-    wanted and RF-off runs that give each its IRR."""
+    wanted run that gives each its IRR. An RF-off run of the same codes gives the IRR of the RF-off
+    partner that the drift fit replaced, for comparison."""
     fine = chain.IMAGE_STEP / 2
     runs = {  # longest first, two at once
         "image_fine": (chain.IMAGE_HZ, fine),
@@ -48,33 +54,27 @@ def step_check(setup, phase, gain, errors):
     }
     progress(f"codes {phase} and {gain} at {setup.corner}: 325 MHz at {picoseconds(fine)} and {picoseconds(chain.IMAGE_STEP)}, "
              f"RF off at {picoseconds(chain.IMAGE_STEP)}, 435 MHz at {picoseconds(chain.WANTED_STEP)}, two runs at once")
+    windows = (chain.WINDOW, chain.EARLY_WINDOW)
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(chain.output_tones, setup, f"step_{name}",
-                                     chain.Drive(rf_hz=frequency, phase_code=phase, gain_code=gain, precise=True, **errors),
-                                     (chain.WINDOW, chain.EARLY_WINDOW), step)
+                                     chain.Drive(rf_hz=frequency, phase_code=phase, gain_code=gain, **errors), windows, step)
                    for name, (frequency, step) in runs.items()}
         tones = {name: future.result() for name, future in futures.items()}
+    less_off = {name: less_off_tones(setup, name, windows) for name in ("wanted", "image", "image_fine")}
 
-    wanted, off = tones["wanted"], tones["off"]
+    wanted = tones["wanted"]
     for name, step in (("image", chain.IMAGE_STEP), ("image_fine", fine)):
         label = f"{step * 1e12:.0f}ps"
         for window, suffix in ((0, ""), (1, "_early")):
             print(f"image_{label}{suffix}_uv = {abs(tones[name][window]) * 1e6:.4f}")
-            print(f"image_{label}_less_off{suffix}_uv = {abs(tones[name][window] - off[window]) * 1e6:.4f}")
-            print(f"irr_{label}{suffix}_db = {measure.irr_less_off(wanted[window], tones[name][window], off[window]):.3f}")
+            print(f"irr_{label}{suffix}_db = {measure.irr_db(wanted[window], tones[name][window]):.3f}")
+            for kind, method in (("", 0), ("_over_drift", 1)):
+                print(f"irr_{label}_less_off{kind}{suffix}_db = "
+                      f"{measure.irr_db(less_off['wanted'][method][window], less_off[name][method][window]):.3f}")
     for window, suffix in ((0, ""), (1, "_early")):
-        change = abs(tones["image"][window] - off[window]) / abs(tones["image_fine"][window] - off[window]) - 1
+        change = abs(tones["image"][window]) / abs(tones["image_fine"][window]) - 1
         print(f"image_step_change{suffix}_pct = {100 * change:.3f}")
-
-    # The fit of tone and drift is printed for comparison only. The output's other tones (30, 230 and
-    # 430 MHz, near 0.5 mV at ss_cold) leak into a polynomial over one period of the IF. With codes 40
-    # and 32 at tt and 40 and 33 at ss_cold the fit read IRR 4.9 and 4.5 dB below the RF-off figure,
-    # so the trim bench keeps its RF-off runs.
-    windows = (chain.WINDOW, chain.EARLY_WINDOW)
-    wanted_fit, image_fit = fitted_tones(setup, "step_wanted", windows), fitted_tones(setup, "step_image", windows)
-    for window, suffix in ((0, ""), (1, "_early")):
-        print(f"irr_fit_20ps{suffix}_db = {measure.irr_db(wanted_fit[window], image_fit[window]):.3f}")
-    print(f"off_uv = {abs(off[0]) * 1e6:.4f}")
+    print(f"off_over_drift_uv = {abs(tones['off'][0]) * 1e6:.4f}")
     print(f"wanted_mv = {abs(wanted[0]) * 1e3:.4f}")
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
     return 0
@@ -126,14 +126,13 @@ def trim(setup, options, errors):
         print(f"search_cpu_s = {kit.run_cpu(setup.folder, 'search'):.1f}", flush=True)
 
         # IRR FROM THE CODES
-        cases = {"trimmed": chain.Drive(phase_code=phase, gain_code=gain, precise=True, **errors)}
+        cases = {"trimmed": chain.Drive(phase_code=phase, gain_code=gain, **errors)}
         at_typical = setup.corner == "tt" and abs(setup.vdd - 1.8) < 1e-6
         if at_typical:
-            cases["trimmed_1v62"] = chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, precise=True, **errors)
-        runs = sum(3 if case.precise else 2 for case in cases.values())
+            cases["trimmed_1v62"] = chain.Drive(phase_code=phase, gain_code=gain, vdd=1.62, **errors)
+        runs = 2 * len(cases)
         progress(f"search done with steps of at most {search_step(setup, 'search')}, codes {phase} and {gain}; {runs} IRR runs "
-                 f"({', '.join(cases)}): 435 MHz at {picoseconds(chain.WANTED_STEP)}, 325 MHz at {picoseconds(chain.IMAGE_STEP)}, "
-                 f"and RF off at {picoseconds(chain.IMAGE_STEP)}")
+                 f"({', '.join(cases)}): 435 MHz at {picoseconds(chain.WANTED_STEP)} and 325 MHz at {picoseconds(chain.IMAGE_STEP)}")
         cores.last_runs()  # the bench's own core is lent once these runs no longer need it
         found = chain.irr_runs(setup, cases)
         found.update(beside.result())
