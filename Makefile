@@ -97,7 +97,8 @@ trim-sweep: rtl
 	$(SIGNOFF) sim $(CONFIG) trim_sweep --corner tt,ss_hot -j $(JOBS)
 
 # One image run at 10 ps beside one at the trim bench's 20 ps, from the codes that the search found at
-# ss_cold, each with the IRR that it gives.
+# ss_cold, each with the IRR that it gives, and an RF-off run that gives the IRR of the RF-off partner
+# beside that of the drift fit.
 image-step: build/extracted/ml_quad_merged.spice
 	$(SIGNOFF) sim $(CONFIG) image_step --corner ss_cold -j $(JOBS) --out build/image_step
 

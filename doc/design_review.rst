@@ -186,11 +186,13 @@ own runs. Each names the run that covers it now, and what is still open.
    * - R16 IRR window
      - The window from 400 to 600 ns caught the IF coupling settling from code 0.
      - moderate
-     - The IRR runs take the static codes at the operating point and subtract an RF-off run of the
-       same codes. The image and RF-off runs of trimmed codes take steps of at most 20 ps, because
-       longer steps read the image 5 dB high (reltol 1e-4 made the windows agree but not the answer).
-     - The trim bench prints IRR over 600 to 800 ns and, as its check, 400 to 600 ns (until commit
-       1d5b7c2 the check window was 800 to 1000 ns and the runs went on to 1 us). At codes 40 and 32 at tt
+     - The IRR runs take the static codes at the operating point, and the slow drift of the output's
+       DC levels is fitted to its mean over each IF period and taken away before the tone is read
+       (until commit ffa4cdd an RF-off run of the same codes was subtracted). The image runs take
+       steps of at most 20 ps, because longer steps read the image 5 dB high (reltol 1e-4 made the
+       windows agree but not the answer).
+     - The trim bench prints IRR over 800 to 1000 ns and, as its check, 600 to 800 ns (400 to 600
+       ns and runs that stopped at 800 ns from commit 1d5b7c2 to ab98b2f). At codes 40 and 32 at tt
        (extracted, one image run at 20 ps and one at 10 ps, run by hand on commit c04608a) the image
        read 9.16e-5 and 9.12e-5 V over the two windows, 9.15e-5 and 9.13e-5 V at 10 ps, against a
        wanted output of 3.844e-2 V: 52.5 dB in both windows. The figures of each corner are in the
@@ -249,7 +251,8 @@ open and where it stands.
    * - R21 untrimmed step
      - Untrimmed image runs at 0.1 ns steps read 32.5 and 30.9 dB over the two windows.
      - serious
-     - Every image and RF-off run takes steps of at most 20 ps.
+     - Every image run takes steps of at most 20 ps, and a trimmed case whose two windows differ by
+       more than 0.3 dB runs its image again at 10 ps and takes its figures from that run.
      - The trim bench in CI fails when the two windows of any case differ by more than 0.3 dB
        (R22). Untrimmed at 20 ps, run by hand on commit a950e9d with ML1 to ML4 extracted: 31.859 and 31.859 dB at
        tt, 31.924 and 31.899 dB at ss_cold.
@@ -264,13 +267,28 @@ open and where it stands.
        44.831 dB. A least-squares fit of the 5 MHz tone and a slow drift in place of the RF-off run
        was tried on the same runs and read 40.3 to 40.4 dB at ss_cold and 52.4 to 52.5 dB at tt
        (first-order drift) against 44.8 and 52.6 dB, because the 30 to 430 MHz products leak into
-       a drift fitted over one IF period, so the RF-off runs stay. The IRR runs of the clean-clone
+       a drift fitted over one IF period, so the RF-off runs stayed then. The IRR runs of the clean-clone
        CI run of 1d5b7c2, which went on to 1 us, were read again over every 200 ns window from 200
        ns on (trimmed, untrimmed and trimmed at 1.62 V, all four corners): from 400 ns on each case
        stayed within 0.15 dB of its 600 to 800 ns figure, and from 200 ns it read up to 6 dB away.
        The runs now stop at 800 ns, a fifth less CPU, and the window checked beside 600 to 800 ns
        is 400 to 600 ns; on those runs the pair differed by 0.04 dB at tt, 0.05 at ss_cold, 0.14 at
-       ss_hot and 0.05 at ff_hot.
+       ss_hot and 0.05 at ff_hot. In the CI run of ab98b2f the search found codes 41 and 33 at ff_hot,
+       a null of 69 dB with an image of 7 uV, and the pair read 69.17 and 68.72 dB, so the bench
+       failed: the image tone moves the chain's DC levels as well, and the image less its RF-off
+       partner still held a drift of 13 uV per us, which reads as a 5 MHz tone of 0.8 uV over one
+       IF period. The drift is now fitted to the output's mean over each IF period, which every
+       tone of the chain leaves alone because each is a multiple of 5 MHz, and the runs stop at
+       1 us with the windows from 600 and 800 ns. Step checks at 1 us, run by hand with
+       ``weaver.trim --step-check`` on commit ffa4cdd (extracted ML1 to ML4): at codes 39 and 32 at
+       tt the drift fit read 46.533 and 46.525 dB at 20 ps (46.544 and 46.541 at 10 ps), the
+       RF-off partner with the same fit 46.530 and 46.526, and the RF-off partner without it 46.624
+       and 46.636; at ss_cold 45.170 and 45.153 dB against 45.171 and 45.151 with the partner and
+       the fit, and 45.288 and 45.296 without the fit. So the fit stands within 0.003 dB of the
+       RF-off partner where both take the drift away, and the RF-off run is no longer made. At
+       codes 41 and 33 at ff_hot the windows read 69.640 and 70.119 dB at 20 ps and 70.233 and
+       70.305 dB at 10 ps: there the 20 ps runs hold an error of 0.1 to 0.55 uV at 5 MHz that moves
+       between windows, so a trimmed case whose windows disagree is run again at 10 ps.
    * - R23 calibration current
      - ``calcurrent`` averaged 0.35 to 3.35 us, before the first strobe.
      - moderate

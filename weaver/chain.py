@@ -152,6 +152,7 @@ def values(log):
 
 WANTED_STEP = 0.1e-9
 IMAGE_STEP = 20e-12
+FINE_IMAGE_STEP = 10e-12  # a trimmed case whose windows disagree at IMAGE_STEP runs its image again at this step
 
 
 def output_tones(setup, name, drive, windows, step, frequency=IF_HZ):
@@ -194,6 +195,25 @@ def irr_runs(setup, cases):
         found = {key: future.result() for key, future in futures.items()}
     return {name: tuple(measure.irr_db(wanted, image) for wanted, image in zip(found[name, "wanted"], found[name, "image"]))
             for name in cases}
+
+
+def tones_of(setup, name, windows, frequency=IF_HZ):
+    """Complex amplitude of if_p - if_n over each window, less the drift, from a run already made."""
+    table = measure.read_table(setup.folder / f"{name}.dat", ["v(if_p)", "v(if_n)"])
+    difference = table["v(if_p)"] - table["v(if_n)"]
+    return [measure.tone_over_drift(table["scale"], difference, frequency, start, stop) for start, stop in windows]
+
+
+def fine_image(setup, name, drive):
+    """IRR of a case of irr_runs again, from a new image run at FINE_IMAGE_STEP beside its wanted run.
+
+    At a deep null the 20 ps image runs hold an error of 0.2 to 0.5 uV at 5 MHz that moves from one
+    window to the next: at codes 41 and 33 at ff_hot (70 dB, trimmed image 7 uV) the windows read
+    70.12 and 69.64 dB at 20 ps and 70.31 and 70.23 dB at 10 ps, over 600 to 800 and 800 to 1000 ns
+    (weaver.trim --step-check 41 33 at ff_hot, run by hand on commit ffa4cdd, ML1 to ML4 extracted)."""
+    image = output_tones(setup, f"{name}_image_fine", Drive(**{**drive.__dict__, "rf_hz": IMAGE_HZ}), (WINDOW, EARLY_WINDOW), FINE_IMAGE_STEP)
+    wanted = tones_of(setup, f"{name}_wanted", (WINDOW, EARLY_WINDOW))
+    return tuple(measure.irr_db(w, i) for w, i in zip(wanted, image))
 
 
 def search_stop(cal_at):

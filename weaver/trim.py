@@ -133,9 +133,21 @@ def trim(setup, options, errors):
         runs = 2 * len(cases)
         progress(f"search done with steps of at most {search_step(setup, 'search')}, codes {phase} and {gain}; {runs} IRR runs "
                  f"({', '.join(cases)}): 435 MHz at {picoseconds(chain.WANTED_STEP)} and 325 MHz at {picoseconds(chain.IMAGE_STEP)}")
-        cores.last_runs()  # the bench's own core is lent once these runs no longer need it
         found = chain.irr_runs(setup, cases)
+        # A trimmed case whose windows disagree runs its image again at half the step, and its
+        # figures come from that run; the check below then holds them to the same limit.
+        again = [name for name in cases if abs(found[name][0] - found[name][1]) > WINDOW_AGREEMENT_DB]
+        steps = {name: chain.IMAGE_STEP for name in cases}
+        if again:
+            progress(f"windows of {', '.join(again)} read {'; '.join(f'{found[name][0]:.3f} and {found[name][1]:.3f} dB' for name in again)}: "
+                     f"325 MHz again at {picoseconds(chain.FINE_IMAGE_STEP)}")
+        cores.last_runs()  # the bench's own core is lent once these runs no longer need it
+        with ThreadPoolExecutor(max_workers=max(1, len(again))) as fine:
+            for name, figures in zip(again, fine.map(lambda name: chain.fine_image(setup, name, cases[name]), again)):
+                found[name], steps[name] = figures, chain.FINE_IMAGE_STEP
         found.update(beside.result())
+    for name, step in steps.items():
+        print(f"{name}_image_step_ps = {step * 1e12:.0f}")
     print(f"irr_trimmed_db = {found['trimmed'][0]:.3f}")
     print(f"irr_trimmed_early_db = {found['trimmed'][1]:.3f}")
     print(f"irr_untrimmed_db = {found['untrimmed'][0]:.3f}")
