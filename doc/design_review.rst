@@ -152,8 +152,10 @@ own runs. Each names the run that covers it now, and what is still open.
        extracted capacitors in a different order in each extraction, and ngspice's time points
        follow that order (a hand run of one deck gave identical output twice with one netlist and
        other time points with the other), so IRR moved by 0.03 to 0.08 dB between the two runs with
-       the same codes; the netlist is not yet written in a fixed order (``signoff/pending``). Open,
-       in ``signoff/pending``.
+       the same codes. ``weaver.fingers`` now writes the netlist in a fixed order, and the
+       clean-clone CI run of commit 8d2eb5a found 39 and 32 at tt and ss_cold, 41 and 33 at ss_hot
+       and 40 and 33 at ff_hot, with 46.53, 45.17, 44.99 and 49.49 dB, the same figures as a hand
+       run of the trim bench on commit ffa4cdd. Open, in ``signoff/pending``.
    * - R12 comparator gain
      - A preamplifier gain near 9 divided the StrongARM's 10.9 mV offset to 1.2 mV, 0.37 degree.
      - serious
@@ -200,7 +202,7 @@ own runs. Each names the run that covers it now, and what is still open.
    * - R17 trim CPU
      - The trim bench took 28.8 CPU-minutes a corner in the first landing.
      - moderate
-     - IRR runs side by side once the search is done. Five attempts at the CPU time so far. First,
+     - IRR runs side by side once the search is done. Six attempts at the CPU time so far. First,
        output capacitors on the LO1 limiter: 22 % fewer time points, but 0.04 degree more leak
        against signal, not kept. Second, each extracted transistor's fingers merged into one
        instance (172 devices of ML1 to ML4 down to 56): the block's own bench fell from 62 to 19
@@ -210,10 +212,12 @@ own runs. Each names the run that covers it now, and what is still open.
        which cuts the search from 17 to 12.65 us (R26), while the 50 ps steps that R25 asks for cost
        the same as 0.1 ns at tt and 13 % more at ss_hot.
        Fifth, IRR runs that stop at 800 ns in place of 1 us (R22), a fifth less CPU for each.
-     - Open, in ``signoff/pending``. In the clean-clone CI run of commit fab6834 the searches took
-       57 to 59 CPU-minutes and the trim benches 83 to 98, on a host where the search costs 270 to
-       279 CPU-seconds a simulated microsecond (53 to 58 and 86 to 104 in the run of 1d5b7c2, at
-       251 to 273). At the 85 of the faster host the same search is about 18 CPU-minutes.
+       Sixth, IRR runs without the RF-off partner, its drift fitted in place (R22), back to 1 us: two
+       runs a trimmed case in place of three.
+     - Open, in ``signoff/pending``. In the clean-clone CI run of commit 8d2eb5a the searches took
+       49 to 52 CPU-minutes and the trim benches 69 to 81, on a host where the search costs 234 to
+       247 CPU-seconds a simulated microsecond (57 to 59 and 83 to 98 in the run of fab6834, at
+       270 to 279). At the 85 of the faster host the same search is about 18 CPU-minutes.
 
 
 The chain with ML1 to ML4 extracted was read in the same way, on its circuits, its benches and where
@@ -342,18 +346,19 @@ open and where it stands.
        power-up bring cal_done from 16.56 to 12.55 us after the start, and the search stops 0.1 us
        after it, at 12.65 us. A trim bench lends its core to the others once it starts no more
        runs, and holds its signoff job until no run holds the lent core. Long runs (20 ps) take
-       cores before short ones, within a bench and across benches. The IRR runs stop at 800 ns
-       (R22).
+       cores before short ones, within a bench and across benches. The IRR runs take no RF-off
+       partner (R22).
      - ``make cpu-record`` after the signoff run of CI prints each bench's CPU time, the most
        ngspice runs at once against the cores (it fails above them) and the search's CPU-seconds
        for each simulated microsecond at each corner. ``tests/test_cores.py`` checks the order of
        runs, the lending and that a dead lender's core is never taken. In the clean-clone CI run of
-       commit fab6834: at most 8 runs at once on 8 cores, 270 to 279 CPU-seconds a simulated
-       microsecond, 446 CPU-minutes and 77.6 minutes for the whole of ``.ci/run``, against the 80
-       allowed on the slower host. The searches end 58 to 59 minutes into the weaver
-       configuration's run and the last IRR run 14.5 minutes after the last search. Three attempts
+       commit 8d2eb5a: at most 8 runs at once on 8 cores, 234 to 247 CPU-seconds a simulated
+       microsecond, 389 CPU-minutes and 67.4 minutes for the whole of ``.ci/run``, against the 80
+       allowed on the slower host. The searches end 51 to 53 minutes into the weaver
+       configuration's run and the last IRR run 10 minutes after the last search. Four attempts
        are recorded: the core pool and shorter calibration (82 minutes, commit 1d5b7c2), lending and
-       800 ns IRR runs (85.5 minutes, commit d77ff7d, while the host ran at 287 to 305), and long runs
-       first (fab6834). The 40 minutes aimed at on the faster host was not measured here. The two
+       800 ns IRR runs (85.5 minutes, commit d77ff7d, while the host ran at 287 to 305), long runs
+       first (77.6 minutes, fab6834, at 270 to 279), and IRR runs without the RF-off partner (67.4
+       minutes, 8d2eb5a, at 234 to 247). The 40 minutes aimed at on the faster host was not measured here. The two
        signoff jobs that are not trim benches stand idle once the other benches are done, and a
        command cannot tell that they are, so the IRR runs share six of the eight cores.

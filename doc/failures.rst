@@ -37,7 +37,7 @@ Search logic
   ML4 extracted, the image output read 1.65e-4 V at reltol 1e-4 with steps of up to 0.1 ns,
   9.2e-5 V with steps of at most 20 ps and 9.1e-5 V with 10 ps. When the step is left to grow, the I
   and Q paths take different integration errors from the 380 MHz products, and the image reads 5 dB
-  high. The image and RF-off runs of a trimmed case now take steps of at most 20 ps at the default
+  high. The image runs of a trimmed case now take steps of at most 20 ps at the default
   reltol, which costs about 2.5 times the CPU time of a default run (reltol 1e-4 cost 3.5 times). The
   wanted output moves by 0.14 % between the two steps, so its runs keep the default.
 - The limiter's edges nearly doubled the time points of the whole chain (11,000 for 600 ns against
@@ -46,13 +46,14 @@ Search logic
   capacitors on the limiter cut the time points only by a fifth and moved the leak against the
   signal by 0.04 degree, so they were not kept.
 - The untrimmed IRR read 32.5 and 30.9 dB over two adjacent windows. Its image runs still took
-  steps of up to 0.1 ns, which the trimmed image had shown to be wrong. Every image and RF-off run
+  steps of up to 0.1 ns, which the trimmed image had shown to be wrong. Every image run
   now takes steps of at most 20 ps, which gave 31.859 dB in both windows at tt, and the trim command
   fails when the two windows of any case differ by more than 0.3 dB.
 - A least-squares fit of the 5 MHz tone and a slow drift over the window was tried in place of the
   RF-off partner run. It read 40.3 dB at ss_cold and 52.4 dB at tt where the RF-off runs gave 44.8
   and 52.6 dB, because the 30 to 430 MHz products at the output leak into a drift fitted over one IF
-  period. The RF-off runs stay.
+  period. The RF-off runs stayed until the drift was fitted to the mean over each IF period, which
+  those products leave alone (the ff_hot note below).
 - With steps of at most 0.1 ns the search's theta detector read 0.105 degree away from a run at
   10 ps at tt, twice the 0.05 degree allowed for it. Steps of 50 ps read 0.015 degree for the same
   CPU time at tt and 13 % more at ss_hot. Device bypass saved a fifth of the CPU time but moved the

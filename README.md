@@ -58,7 +58,7 @@ Every bench of `signoff/weaver.toml` simulates the extracted block.
 ## Results
 
 The table is the `table.md` that `signoff run signoff/weaver.toml` wrote in `make test`, run by
-`.ci/run` with an empty HOME in a clean clone of commit fab6834 on 2026-12-21. ML1 to ML4 are the
+`.ci/run` with an empty HOME in a clean clone of commit 8d2eb5a on 2026-12-21. ML1 to ML4 are the
 extracted layout in every bench (each transistor's fingers merged), and every other block is the
 schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads (hence
 "on the schematic" in the status). Every row that is missed or not measured stands in
@@ -66,11 +66,11 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 45.043 | dB | ss_hot | 45.043 | 49.341 | met on the schematic |
-| IRR after the on-chip search, typical | at least 40 | 46.653 | dB | tt | 46.653 | 46.653 | met on the schematic |
-| IRR at mid-scale codes, printed | no limit | 31.873 | dB | tt | 31.52 | 31.933 | measured on the schematic (stretch) |
-| IRR after trim, stretch goal | at least 50 | 46.653 | dB | tt | 46.653 | 46.653 | missed on the schematic (stretch) |
-| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | 0.238 | dB | tt | 0.238 | 0.238 | met on the schematic (stretch) |
+| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 44.989 | dB | ss_hot | 44.989 | 49.486 | met on the schematic |
+| IRR after the on-chip search, typical | at least 40 | 46.533 | dB | tt | 46.533 | 46.533 | met on the schematic |
+| IRR at mid-scale codes, printed | no limit | 31.866 | dB | tt | 31.473 | 31.931 | measured on the schematic (stretch) |
+| IRR after trim, stretch goal | at least 50 | 46.533 | dB | tt | 46.533 | 46.533 | missed on the schematic (stretch) |
+| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | 0.216 | dB | tt | 0.216 | 0.216 | met on the schematic (stretch) |
 | most negative I/Q phase change | at most -5 | -6.6188 | deg | ss_hot vdd=1.62 | -9.8227 | -6.6188 | met on the schematic |
 | most positive I/Q phase change | at least 5 | 6.8478 | deg | ss_hot vdd=1.62 | 6.8478 | 10.126 | met on the schematic |
 | most negative I/Q gain change | at most -0.8 | -1.472 | dB | ss_cold vdd=1.62 | -2.0919 | -1.472 | met on the schematic |
@@ -80,7 +80,7 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 | share of dies with IRR of 40 dB or more after trim, in the model | at least 0.95 |  |  |  |  |  | not measured |
 | model IRR less transistor IRR, untrimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
 | model IRR less transistor IRR, trimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
-| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.907 | dB | ff_hot | 6.907 | 13.512 | met on the schematic |
+| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.905 | dB | ff_hot | 6.905 | 13.545 | met on the schematic |
 | supply current in calibration mode | at most 10 | 7.4497 | mA | tt | 7.4497 | 7.4497 | met on the schematic |
 | supply ramp from zero to bias within 2% of final | at most 10 | 0.98557 | us | ss_cold | 0.94595 | 0.98557 | met on the schematic |
 | self-checking search bench, failed checks | at most 0 |  |  |  |  |  | not measured |
@@ -89,25 +89,28 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 | worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The search gave codes 39 and 32 at tt, 39 and 32 at ss_cold, 41 and 33 at ss_hot and 41 and 34 at
-ff_hot, with cal_done at 12.55 us. IRR over 600 to 800 ns read 46.65 dB at tt, 45.31 at ss_cold,
-45.04 at ss_hot and 49.34 at ff_hot, and over the window checked beside it, 400 to 600 ns, 46.58,
-45.33, 44.85 and 49.33 dB. Untrimmed IRR is 31.5 to 31.9 dB, with its two windows within 0.08 dB.
+The search gave codes 39 and 32 at tt, 39 and 32 at ss_cold, 41 and 33 at ss_hot and 40 and 33 at
+ff_hot, with cal_done at 12.55 us. IRR over 800 to 1000 ns read 46.53 dB at tt, 45.17 at ss_cold,
+44.99 at ss_hot and 49.49 at ff_hot, and over the window checked beside it, 600 to 800 ns, 46.53,
+45.15, 44.97 and 49.65 dB. Every image run kept its 20 ps steps, as no trimmed case's windows
+differed by more than 0.3 dB. Untrimmed IRR is 31.5 to 31.9 dB, with its two windows within 0.02 dB.
+Each tone is read after the slow drift of the output's DC levels is fitted to its mean over each IF
+period and taken away.
 
 The search steps at 50 ps, where its detectors read within 0.02 degree of 10 ps steps, while the
 0.1 ns steps used before read the theta detector 0.105 degree away at tt (`make search-step`). Its
 answer sits one code below the best-IRR code at tt, where codes 40 and 32 gave 52.6 dB in an
 earlier landing's CI and in the trim sweep, so the stretch goal of 50 dB at tt is missed with
-46.7 dB. This is the detector null against the image null of design review R11, which stays open
+46.5 dB. This is the detector null against the image null of design review R11, which stays open
 in `signoff/pending`.
 
-The extracted block's netlist lists its 370 parasitic capacitors in a different order in each
-extraction, and ngspice's answer moves with that order. Two clean-clone CI runs on this host with the
-same circuits (commits d77ff7d and fab6834) gave the same codes at every corner but IRR 0.03 to
-0.08 dB apart, and at ff_hot both gave codes 41 and 34 where the run of 1d5b7c2 gave 40 and
-33. The tt wanted deck run by hand over 0.3 us gave identical output twice with one netlist, and
-other time points with the netlist of the other run. This stands in `signoff/pending` until the netlist is written in a fixed
-order.
+Magic lists the extracted block's 370 parasitic capacitors in a different order in each extraction,
+and ngspice's answer moves with that order: two clean-clone CI runs with the same circuits (commits
+d77ff7d and fab6834) gave IRR 0.03 to 0.08 dB apart, and the codes at ff_hot changed between runs
+(40 and 33, 41 and 34, 41 and 33). `weaver.fingers` now writes the merged netlist in a fixed order,
+so two extractions of one layout give the same netlist byte for byte. The trim bench run by hand
+with `signoff sim` on commit ffa4cdd, from its own extraction, gave the same codes as the CI run and
+the same IRR figures to the last printed digit at all four corners.
 
 ## Crossed corners
 
@@ -131,31 +134,29 @@ cpu-record`), which sums the CPU time that each ngspice run prints or that the t
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| calcurrent | 1 | 12.5 |
-| conversion | 4 | 9.9 |
-| mismatch | 20 | 62.0 |
+| calcurrent | 1 | 9.0 |
+| conversion | 4 | 8.9 |
+| mismatch | 20 | 61.2 |
 | startup | 4 | 0.1 |
-| trim | 4 | 351.5 |
-| trimrange | 4 | 2.0 |
-| fault ml1_uncrossed: conversion | 4 | 7.6 |
-| all | 41 | 445.6 |
+| trim | 4 | 299.9 |
+| trimrange | 4 | 2.3 |
+| fault ml1_uncrossed: conversion | 4 | 7.9 |
+| all | 41 | 389.1 |
 
 signoff ran six benches at once on the 8 cores (`-j` of three quarters of `nproc`), and the trim
 benches ran their further ngspice runs on the two cores kept back and on the cores that trim benches
 lend once they start no more runs, so at most 8 ngspice runs were under way at once. The search took
-270 to 279 CPU-seconds a simulated microsecond (270 at ss_cold, 277 at ss_hot, 279 at tt and
+234 to 247 CPU-seconds a simulated microsecond (234 at ss_cold, 239 at tt, 245 at ss_hot and 247 at
 ff_hot), which marks this host as the slower of the two met so far (near 85 on the faster one). Each
-search simulates 12.65 us and took 57 to 59 CPU-minutes, and each trim bench 83 to 98 (98 at tt, with
-its 1.62 V runs). The whole of `.ci/run` took 77.6 minutes on 8 cores, against the 80 minutes allowed
-on the slower host and the 40 aimed at on the faster one. The searches end after 58 to 59 minutes of
-the weaver configuration's run, the last IRR run 14.5 minutes after the last search, and the fault's
-four conversion runs take the last 2 minutes.
+search simulates 12.65 us and took 49 to 52 CPU-minutes, and each trim bench 69 to 81 (81 at tt, with
+its 1.62 V runs). The whole of `.ci/run` took 67.4 minutes on 8 cores, against the 80 minutes allowed
+on the slower host and the 40 aimed at on the faster one, which was not measured here. The searches
+end 51 to 53 minutes into the weaver configuration's run, the last IRR run 10 minutes after the last
+search, and the fault's four conversion runs take the last 2 minutes.
 
-The run before it, of commit d77ff7d on the same host earlier that day, took 85.5 minutes and 486
-CPU-minutes while the host ran slower (287 to 305 CPU-seconds a simulated microsecond, with 12 % of
-the CPU time taken by the hypervisor in one reading). There the IRR runs of a bench took cores in the
-order their threads reached the pool, and tt's last run started 580 s after its search (see
-`doc/failures.rst`).
+The landings before it ran their IRR runs to 800 ns with an RF-off partner for each trimmed case.
+The run of commit fab6834 took 77.6 minutes and 446 CPU-minutes on the same host at 270 to 279
+CPU-seconds a simulated microsecond, and the run of d77ff7d 85.5 minutes at 287 to 305.
 
 ## Tools
 
