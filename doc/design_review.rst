@@ -36,13 +36,17 @@ its failing case, its severity, the fix and the test or run that covers it here.
        fall on rising and falling edges in turn. The comparator is ignored during auto-zero.
        cal_done rises at the start of calibration cycle 24 (12.55 us after cal_en), against the
        cycle 26 that the plan allows. The first chain took two cycles a bit and 32 cycles.
-     - ``make test-logic``: Icarus bench of the search against comparators that answer X for 5 ns
+     - The ``logic`` bench of ``signoff/weaver.toml`` (``python3 -m weaver.logic``, rows
+       ``logic_bench`` and ``logic_reset``, and ``make test-logic`` while working): Icarus bench of
+       the search against comparators that answer X for 5 ns
        after each strobe and during auto-zero, all 64 targets in both senses of the comparator, in
        CI. It also checks that every strobe comes 500 ns or more after the last change of a code,
        sel or auto-zero, that no code changes during a strobe or less than 250 ns after it, six
        strobes a trim, the gain code at 32 during the phase bits and cal_done by cycle 26. Wrong
        schedules applied to a copy of the RTL by hand (250 ns of settling, the answer taken on the
-       strobe's own edge, a seventh strobe, a late cal_done) each gave 128 or more failures.
+       strobe's own edge, a seventh strobe, a late cal_done) each gave 128 or more failures. The
+       answer taken on the strobe's own edge is planted in CI as the fault
+       ``answer_on_strobe_edge``; applied to a copy by hand, it gave 1516 failures.
    * - R3 offset
      - A 0.2 % full-scale multiplier offset alone is 0.28 degree against the 0.25 degree row.
      - serious

@@ -176,14 +176,14 @@ On a fresh machine each of these two commands does all the set-up it needs:
 | Command | What it does |
 |---|---|
 | `make trim` | The search on the whole chain at tt with ML1 to ML4 extracted, as in CI, printing the netlist of each block and the calibration cycle it has reached, then IRR measured from its codes and at mid-scale on every core. On a clean clone of commit 1d5b7c2 with an empty HOME it exited 0 after 70 minutes and 112 CPU-minutes on this host, with codes 39 and 32 and 46.63 dB |
-| `make test` | The layout, the measurement tests, the logic test, then `signoff run` on each configuration in `signoff/`, the open items and the CPU record (77.6 minutes on 8 cores of the slower host) |
+| `make test` | The layout, the measurement tests, the logic test, then `signoff run` on each configuration in `signoff/`, the open items and the CPU record (67.4 minutes on 8 cores of the slower host) |
 
 More runs are in the Makefile:
 
 | Command | What it does |
 |---|---|
 | `make trim-minus3` | The trim bench at ss_hot with the LO1 phase error at -3 degrees |
-| `make image-step` | One image run at 10 ps beside one at the trim bench's 20 ps, at ss_cold from codes 40 and 33 |
+| `make image-step` | One image run at 10 ps beside one at the trim bench's 20 ps, at ss_cold from codes 40 and 33, and an RF-off run that gives the RF-off partner's IRR beside the drift fit's |
 | `make search-step` | At tt and ss_hot, the detector error of candidate search steps, with and without device bypass, against 10 ps steps |
 | `make trim-sweep` | At tt and ss_hot, the comparator's flip code beside the best-IRR code, phase trim then gain trim |
 | `make review-r6` | RF and IF mixers over 20 samples at ss_cold: leak against signal I/Q ratio, ML2 and ML3 against ML1 and ML4 |
