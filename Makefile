@@ -20,7 +20,7 @@ export WEAVER_CORE_POOL := $(CURDIR)/build/cores
 export WEAVER_SPARE_CORES := $(SPARE)
 
 .PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep image-step search-step \
-        errpath rfblocks lo2path review-r6 crossed cpu-record clean
+        errpath rfblocks lo2path review-r6 crossed cpu-record flow clean
 
 all: build
 
@@ -105,6 +105,10 @@ image-step: build/extracted/ml_quad_merged.spice
 # Detector error of the search's time step against 10 ps steps, at tt and ss_hot.
 search-step: rtl layout
 	$(SIGNOFF) sim $(CONFIG) search_step --corner tt,ss_hot -j $(JOBS) --out build/search_step
+
+# The stock OpenROAD flow on the search logic, at the slow and fast corners (build/flow/).
+flow:
+	$(PYTHON) -m weaver.flow
 
 errpath:
 	$(SIGNOFF) sim $(CONFIG) errpath --corner tt -j $(JOBS)

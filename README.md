@@ -189,6 +189,7 @@ More runs are in the Makefile:
 | `make review-r6` | RF and IF mixers over 20 samples at ss_cold: leak against signal I/Q ratio, ML2 and ML3 against ML1 and ML4 |
 | `make crossed` | Each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (`benches/crossed.toml`) |
 | `make errpath`, `make rfblocks`, `make lo2path` | Block benches at tt |
+| `make flow` | The stock OpenROAD flow for sky130hd on the search logic, at its slow and fast corners with a 5 % derate, printing the routing violations and the worst setup and hold slack |
 | `make layout`, `make picture` | The GDS of ML1 to ML4 and its figure |
 | `make gmid` | gm/ID tables of the kit's devices into `build/gmid/` |
 | `make cpu-record` | CPU time of each bench of the last signoff run |
@@ -200,8 +201,9 @@ More runs are in the Makefile:
 | `cells/` | One SPICE subcircuit a block; `weaver_core.sp` joins them with the wire loads and the standard-cell drivers |
 | `layout/` | The layout and extraction scripts of ML1 to ML4 and the script of its figure |
 | `rtl/` | The trim search in SystemVerilog |
+| `flow/` | The OpenROAD flow's design configuration and timing constraints for the search logic |
 | `benches/` | ngspice testbenches, the d_cosim wrapper of the search and the bench includes |
-| `weaver/` | Python: trim and sweep commands, the measurements, the finger merge of the extraction, the gm/ID sweep, the CPU record |
+| `weaver/` | Python: trim and sweep commands, the logic bench and the flow script, the measurements, the finger merge of the extraction, the gm/ID sweep, the CPU record |
 | `signoff/` | The configurations, the locked limits and the open items |
 | `tests/` | Measurement and logic tests, planted faults |
 | `doc/` | Design review, design failures, the tester trim procedure and the layout figure |
