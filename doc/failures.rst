@@ -88,6 +88,11 @@ Search logic
   from 400 ns read 68.7 to 70.9 dB. The IRR runs now take the drift away by a fit to the output's mean over each
   IF period, in place of the RF-off run (``measure.tone_over_drift``), and stop at 1 us with the
   windows from 600 and 800 ns.
+- The clean-clone CI run of 758d06f, the first with the logic and flow benches, passed every
+  signoff step and then failed at the CPU record: the two benches printed no CPU time, and the
+  record also reads the vvp log named run.log as a deck's. Both now print bench_cpu_s, the
+  testbench log is testbench.log, and a bench that starts no ngspice run says so in a file that the
+  record reads in place of its table of runs.
 - The logic bench never cleared its count of cycles to cal_done between searches, so a late cal_done
   in one search would have been hidden by the count of the one before. The count is cleared before
   each search starts.

@@ -97,6 +97,15 @@ class RunsAtOnceTest(unittest.TestCase):
         self.assertEqual([name for name, *_ in runs], ["search", "untrimmed_image"])
         self.assertEqual(cpu.peak([(start, end) for _, start, end, _ in [*runs, *cpu.simulator_runs(deck)]]), 3)
 
+    def test_command_without_simulator_runs(self):
+        folder = self.folder("spec/logic/tt", "bench_cpu_s = 1.5\n", "command.log")
+        (folder / cpu.NO_RUNS).write_text("")
+        self.assertEqual(cpu.simulator_runs(folder), [])
+        self.assertEqual(cpu.run_seconds(folder), 1.5)
+        (folder / cpu.RUNS).write_text("")
+        with self.assertRaises(MeasureError):
+            cpu.simulator_runs(folder)
+
     def test_missing_or_garbled_times_fail(self):
         cases = [("spec/a/tt", "cpu_s = 3\nrun_start_s = 5\n", "run.log", None),
                  ("spec/b/tt", "cpu_s = 3\nrun_start_s = 9\nrun_end_s = 5\n", "run.log", None),

@@ -10,6 +10,7 @@ START = re.compile(r"(?m)^\s*run_start_s\s*=\s*(\S+)\s*$")
 END = re.compile(r"(?m)^\s*run_end_s\s*=\s*(\S+)\s*$")
 SEARCH_US = re.compile(r"(?m)^\s*search_us\s*=\s*(\S+)\s*$")
 RUNS = "runs.tsv"
+NO_RUNS = "no_simulator_runs"  # written by a command bench that starts no ngspice run (logic, flow)
 
 
 def number(text, what, where):
@@ -54,6 +55,8 @@ def simulator_runs(run_folder):
         runs = [("deck", start, end, last(FIGURE, text, "cpu_s", log))]
     else:
         table = Path(run_folder) / RUNS
+        if (Path(run_folder) / NO_RUNS).is_file() and not table.is_file():
+            return []
         if not table.is_file():
             raise MeasureError(f"{run_folder} holds a command's log and no {RUNS}")
         runs = []

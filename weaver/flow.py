@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -135,8 +136,15 @@ def run(folder):
     return figures(report)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else kit.BUILD / "flow"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "no_simulator_runs").write_text("")  # read by the CPU record: this bench starts no ngspice run
     try:
         found = run(folder.resolve())
     except (FlowError, OSError, subprocess.TimeoutExpired) as error:
@@ -145,6 +153,7 @@ def main():
     print(f"route_violations = {found['route_violations']}")
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -42,14 +43,21 @@ def run(folder):
     # The testbench ends with $fatal when it counts a failure, so its exit code says nothing the counts don't.
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=TIMEOUT, cwd=folder)
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    (folder / "testbench.log").write_text(log)
     if "$finish called" not in log and "trim_sar testbench failed" not in log:
         raise LogicError(f"the testbench did not reach its end (vvp exited with {result.returncode})")
     return figures(log)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else kit.BUILD / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "no_simulator_runs").write_text("")  # read by the CPU record: this bench starts no ngspice run
     try:
         found = run(folder)
     except (LogicError, OSError, subprocess.TimeoutExpired) as error:
@@ -57,6 +65,7 @@ def main():
         return 1
     for name, value in found.items():
         print(f"{name} = {value}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

@@ -55,10 +55,37 @@ signoff matches that netlist against the schematic. It gives 0.022 to 0.037 degr
 corners (`signoff run signoff/ml_quad.toml` on commit c04608a), where the schematic gives zero.
 Every bench of `signoff/weaver.toml` simulates the extracted block.
 
+## Search logic
+
+The search (`rtl/trim_sar.sv`) is one SystemVerilog source for the ngspice d_cosim runs, the Icarus
+testbench and the OpenROAD flow. The `logic` bench builds the testbench from source and runs all 64
+targets in both senses of the comparator, against comparator models that answer X for 5 ns after
+each strobe and during auto-zero. It counts the failed checks, and every unknown output from the
+end of reset on. The `flow` bench runs the stock OpenROAD flow for sky130hd on one core with a fixed
+seed, with the 2 MHz clock, a 5 % derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty of the standard cells. It reads the detailed router's DRC markers, the antenna nets
+and the worst slack of each corner from the final database.
+
+| Figure | Value |
+|---|---|
+| failed checks of the search testbench | 0 |
+| unknown outputs after reset | 0 |
+| routing and antenna violations | 0 |
+| worst setup slack, slow corner | 146.60 ns |
+| worst hold slack, fast corner | 0.156 ns |
+
+These come from the CI run named under Results. The strobe output is the clock gated by two
+registered enables, and the timer checks it from those registers only, not along the clock's own
+path through the gate.
+
 ## Results
 
 The table is the `table.md` that `signoff run signoff/weaver.toml` wrote in `make test`, run by
-`.ci/run` with an empty HOME in a clean clone of commit 8d2eb5a on 2026-12-21. ML1 to ML4 are the
+`.ci/run` with an empty HOME in a clean clone of commit 758d06f on 2026-12-21. That run's signoff
+steps ended as in the table, and `make test` then failed at its CPU record, because the logic and flow
+benches printed no CPU time (fixed in the commit after it). The figures below the table and under
+Run time come from the green run of commit 8d2eb5a, which had the same circuits, benches and trim
+figures but neither the logic nor the flow bench. ML1 to ML4 are the
 extracted layout in every bench (each transistor's fingers merged), and every other block is the
 schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads (hence
 "on the schematic" in the status). Every row that is missed or not measured stands in
@@ -83,11 +110,11 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 | RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.905 | dB | ff_hot | 6.905 | 13.545 | met on the schematic |
 | supply current in calibration mode | at most 10 | 7.4497 | mA | tt | 7.4497 | 7.4497 | met on the schematic |
 | supply ramp from zero to bias within 2% of final | at most 10 | 0.98557 | us | ss_cold | 0.94595 | 0.98557 | met on the schematic |
-| self-checking search bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing and DRC violations of the search logic | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| self-checking search bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations of the search logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast, 5% derate | at least 0 | 146.6 | ns | tt | 146.6 | 146.6 | met |
+| worst hold slack, slow and fast, 5% derate | at least 0 | 0.1564 | ns | tt | 0.1564 | 0.1564 | met |
 
 The search gave codes 39 and 32 at tt, 39 and 32 at ss_cold, 41 and 33 at ss_hot and 40 and 33 at
 ff_hot, with cal_done at 12.55 us. IRR over 800 to 1000 ns read 46.53 dB at tt, 45.17 at ss_cold,
