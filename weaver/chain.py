@@ -207,7 +207,7 @@ def tones_of(setup, name, windows, frequency=IF_HZ):
 def fine_image(setup, name, drive):
     """IRR of a case of irr_runs again, from a new image run at FINE_IMAGE_STEP beside its wanted run.
 
-    At a deep null the 20 ps image runs hold an error of 0.2 to 0.5 uV at 5 MHz that moves from one
+    At a deep null the 20 ps image runs hold an error of 0.1 to 0.55 uV at 5 MHz that moves from one
     window to the next: at codes 41 and 33 at ff_hot (70 dB, trimmed image 7 uV) the windows read
     70.12 and 69.64 dB at 20 ps and 70.31 and 70.23 dB at 10 ps, over 600 to 800 and 800 to 1000 ns
     (weaver.trim --step-check 41 33 at ff_hot, run by hand on commit ffa4cdd, ML1 to ML4 extracted)."""
