@@ -1,12 +1,12 @@
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from . import kit
+from .trim import cpu_seconds
 
 CONFIG = kit.ROOT / "flow" / "config.mk"
 CORNERS = ("slow", "fast")
@@ -134,11 +134,6 @@ def run(folder):
     (folder / "figures.tcl").write_text(QUERY)
     report = make(folder, "figures.log", f"RUN_SCRIPT={folder / 'figures.tcl'}", "run", timeout=600)
     return figures(report)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():

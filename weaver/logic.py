@@ -1,11 +1,11 @@
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 from . import kit
+from .trim import cpu_seconds
 
 SOURCES = ["rtl/trim_sar.sv", "tests/rtl/tb_trim_sar.sv"]
 FIGURES = ("failures", "reset_unknowns")
@@ -47,11 +47,6 @@ def run(folder):
     if "$finish called" not in log and "trim_sar testbench failed" not in log:
         raise LogicError(f"the testbench did not reach its end (vvp exited with {result.returncode})")
     return figures(log)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main():
