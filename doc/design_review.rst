@@ -249,7 +249,9 @@ open and where it stands.
      - serious
      - Trimmed IRR of 50 dB at every corner with no mismatch, and one RF series switch for both
        paths.
-     - Open, in ``signoff/pending`` (``review_r19``).
+     - Open, in ``signoff/pending`` (``review_r19``). A ``.noise`` estimate of the error path, which no
+       deck of the project runs, shows its noise alone leaving more than 5 % of dies below 40 dB at
+       1.62 V slow (``model_yield`` in ``signoff/pending``).
    * - R20 layout frequency
      - The layout row judges ML1 to ML4 at 5 MHz, where the calibration reads them at 330 and
        430 MHz (0.21 degree of spread there). Block benches take an ideal 20 uA bias.

@@ -9,9 +9,11 @@ logic bench ``tests/rtl/tb_trim_sar.sv`` checks the same schedule (``make test-l
 Conditions
 ----------
 
-- ``vdd`` and ``dvdd`` within 1.62 to 1.98 V, the bias settled (the startup bench gave 0.99 us or
-  less from a supply ramp at every corner, on the schematic, in the clean-clone CI run of fab6834).
-- LO1 (380 MHz) and LO2 (50 MHz) running at their normal levels on all eight LO pins. The search
+- ``vdd`` and ``dvdd`` within 1.62 to 1.98 V, the bias settled (the startup bench, with one diode on
+  each bias line and a 1 us supply ramp, gave 0.99 us or less at every corner, on the schematic, in
+  the clean-clone CI run of fab6834; the blocks' own bias inputs take longer).
+- LO1 (380 MHz) and LO2 (50 MHz) running on all eight LO pins: LO1 at 0.4 V peak and LO2 at 0.1 V
+  peak on each pin, sine, from 50 ohm. The conversion gain follows the LO2 level. The search
   measures the products of the LO1 leak of the RF mixers, so both LOs must run; the RF source may
   stay connected, because ``cal_en`` high turns the RF port off.
 - ``clk`` at 2 MHz with a 50 % duty cycle. Trials, strobes and answers fall on both edges: each
@@ -57,8 +59,8 @@ Returning the codes
 Drop ``cal_en`` and drive the codes read on ``phase_code[5:0]`` and ``gain_code[5:0]``, from fuses
 or a register of the host chip. While ``cal_en`` is low the DACs take these pins directly, the RF
 port is on and the error path is powered down. A die whose search ends on code 0 or 63 has its null
-at or beyond the end of the trim range (the trimrange bench gives the range at each corner) and should
-be rejected.
+at or beyond the end of the trim range (the trimrange bench gives the gain range, and a lower bound of
+the phase range, at each corner) and should be rejected.
 
 Checking the trim
 -----------------

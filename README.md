@@ -34,6 +34,11 @@ The LO1 limiter drives the RF mixer switches at a fixed swing, so that the leak 
 I/Q errors and LO1's amplitude error does not move the leak's phase. Both RF mixers take their gate
 bias from one node.
 
+The macro takes LO1 at 0.4 V peak and LO2 at 0.1 V peak on each pin, sine, from 50 ohm. The
+conversion gain follows the LO2 level. The IF pins drive a load of at most 1 pF each and no
+resistive load. The benches add 50 kohm across them, and with that load and ML1 to ML4 extracted the
+conversion gain fails 6 dB at ff, 1.62 V, 85 C.
+
 ## Layout
 
 ML1 to ML4 are drawn as one common-centroid block (`ml_quad`) by `layout/ml_quad.tcl`, a Magic script
@@ -116,6 +121,12 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 | worst setup slack, slow and fast, 5% derate | at least 0 | 146.6 | ns | tt | 146.6 | 146.6 | met |
 | worst hold slack, slow and fast, 5% derate | at least 0 | 0.1564 | ns | tt | 0.1564 | 0.1564 | met |
 
+The phase trim-range rows are read 250 to 450 ns after the codes step from code 0, before the LO2
+path settles, so the settled phase range is wider. The offset rows come from the mismatch bench,
+which drives the error path with b-node products of 0.1 V peak, larger than the core gives (`make
+rfblocks`), so they hold for that drive. The start-up row is the bias cell with one diode on each
+line, after a 1 us supply ramp.
+
 The search gave codes 39 and 32 at tt, 39 and 32 at ss_cold, 41 and 33 at ss_hot and 40 and 33 at
 ff_hot, with cal_done at 12.55 us. IRR over 800 to 1000 ns read 46.53 dB at tt, 45.17 at ss_cold,
 44.99 at ss_hot and 49.49 at ff_hot, and over the window checked beside it, 600 to 800 ns, 46.53,
@@ -145,9 +156,10 @@ Outside CI, `make crossed` runs each block's shortest bench and the conversion b
 schematic, at the crossings that the locked corners leave out: ss at 1.98 V and -20 C, ff at 1.62 V
 and 85 C, ff at 1.62 V and -20 C, ss at 1.62 V and 85 C with low R and C, and ff at 1.98 V and
 85 C with high R and C. Its run, made by hand on the circuits of commit 13a1916, found no block
-that stopped working. Conversion
-gain was lowest at ff, 1.62 V, 85 C with 6.41 dB and at ss, 85 C with low R and C with 6.90 dB,
-against 6 dB. At every crossing the leak reached the first IF within 0.03 degree and 0.003 dB of the
+that stopped working. With ML1 to ML4 as the schematic, conversion gain was lowest at ff, 1.62 V,
+85 C with 6.41 dB and at ss, 85 C with low R and C with 6.90 dB, against 6 dB. With the extracted
+block and the benches' 50 kohm load, the conversion gain fails 6 dB at ff, 1.62 V, 85 C. At every
+crossing the leak reached the first IF within 0.03 degree and 0.003 dB of the
 signal's I/Q errors (rfblocks), the bias started within 0.96 us, the comparator gave the same answers to
 its test steps as at tt (errpath), and the LO2 phase trim covered at least 7.9 degrees either way
 (lo2path). The
