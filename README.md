@@ -37,7 +37,7 @@ bias from one node.
 The macro takes LO1 at 0.4 V peak and LO2 at 0.1 V peak on each pin, sine, from 50 ohm. The
 conversion gain follows the LO2 level. The IF pins drive a load of at most 1 pF each and no
 resistive load. The benches add 50 kohm across them, and with that load and ML1 to ML4 extracted the
-conversion gain fails 6 dB at ff, 1.62 V, 85 C.
+conversion gain fails 6 dB at ff, 1.62 V, 85 C (Crossed corners).
 
 ## Layout
 
@@ -158,8 +158,11 @@ and 85 C, ff at 1.62 V and -20 C, ss at 1.62 V and 85 C with low R and C, and ff
 85 C with high R and C. Its run, made by hand on the circuits of commit 13a1916, found no block
 that stopped working. With ML1 to ML4 as the schematic, conversion gain was lowest at ff, 1.62 V,
 85 C with 6.41 dB and at ss, 85 C with low R and C with 6.90 dB, against 6 dB. With the extracted
-block and the benches' 50 kohm load, the conversion gain fails 6 dB at ff, 1.62 V, 85 C. At every
-crossing the leak reached the first IF within 0.03 degree and 0.003 dB of the
+block and the benches' 50 kohm load, the conversion gain fails 6 dB at ff, 1.62 V, 85 C: a `signoff
+sim` of the conversion bench there with low R and C, made by hand on commit 84f4be2 from a copy of
+`benches/crossed.toml` that takes ML1 to ML4 from the extraction as `signoff/weaver.toml` does, gave
+4.925 dB (6.399 dB with the schematic block, and 6.905 dB at the locked ff_hot corner as in CI). At
+every crossing the leak reached the first IF within 0.03 degree and 0.003 dB of the
 signal's I/Q errors (rfblocks), the bias started within 0.96 us, the comparator gave the same answers to
 its test steps as at tt (errpath), and the LO2 phase trim covered at least 7.9 degrees either way
 (lo2path). The
