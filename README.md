@@ -86,12 +86,11 @@ path through the gate.
 ## Results
 
 The table is the `table.md` that `signoff run signoff/weaver.toml` wrote in `make test`, run by
-`.ci/run` with an empty HOME in a clean clone of commit 758d06f on 2026-12-21. That run's signoff
-steps ended as in the table, and `make test` then failed at its CPU record, because the logic and flow
-benches printed no CPU time (fixed in the commit after it). The figures below the table and under
-Run time come from the green run of commit 8d2eb5a, which had the same circuits, benches and trim
-figures but neither the logic nor the flow bench. ML1 to ML4 are the
-extracted layout in every bench (each transistor's fingers merged), and every other block is the
+`.ci/run` with an empty HOME in a clean clone of commit d881d4a on 2026-12-22, which exited 0 after
+62.2 minutes; its search gave the same codes, and the same IRR over 800 to 1000 ns, as given below.
+The figures below the table and under Run time come from the green run of commit 8d2eb5a, which
+had the same circuits, benches and trim figures but neither the logic nor the flow bench. ML1 to
+ML4 are the extracted layout in every bench (each transistor's fingers merged), and every other block is the
 schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads (hence
 "on the schematic" in the status). Every row that is missed or not measured stands in
 `signoff/pending` with its reason.
