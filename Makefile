@@ -20,7 +20,7 @@ export WEAVER_CORE_POOL := $(CURDIR)/build/cores
 export WEAVER_SPARE_CORES := $(SPARE)
 
 .PHONY: all setup build rtl gmid layout picture test test-measure test-logic signoff trim trim-minus3 trim-sweep image-step search-step \
-        errpath rfblocks lo2path review-r6 crossed cpu-record flow clean
+        errpath rfblocks lo2path review-r6 crossed cpu-record flow logic-copies clean
 
 all: build
 
@@ -129,6 +129,31 @@ review-r6:
 # locked corners leave out.
 crossed: rtl
 	$(SIGNOFF) sim benches/crossed.toml rfblocks lo2path errpath startup conversion --corner $(CROSSED) -j $(JOBS) --out build/crossed
+
+# The logic testbench against copies of the search in build/logic_copies/, the RTL as it is and each
+# deliberate schedule slip of tests/cases/. The unchanged copy must give no failures and each
+# slipped one some. A patch that does not apply, a failed build or a log without its count fails.
+logic-copies:
+	@status=0; \
+	for copy in unchanged cal_done_at_e26 strobe_half_cycle_late; do \
+	  folder=build/logic_copies/$$copy; rm -rf $$folder; mkdir -p $$folder; \
+	  if [ $$copy = unchanged ]; then cp $(RTL) $$folder/trim_sar.sv; \
+	  elif ! patch -s -F 0 -o $$folder/trim_sar.sv $(RTL) tests/cases/$$copy.patch >$$folder/patch.log 2>&1 \
+	       || cmp -s $(RTL) $$folder/trim_sar.sv; then \
+	    echo "$$copy: tests/cases/$$copy.patch does not apply to a copy of $(RTL), or changes nothing"; cat $$folder/patch.log; status=1; continue; fi; \
+	  if ! iverilog -g2012 -s tb_trim_sar -o $$folder/tb_trim_sar.vvp $$folder/trim_sar.sv tests/rtl/tb_trim_sar.sv \
+	       >$$folder/build.log 2>&1; then \
+	    echo "$$copy: the testbench does not build"; status=1; continue; fi; \
+	  vvp -n $$folder/tb_trim_sar.vvp >$$folder/testbench.log 2>&1; \
+	  count=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$folder/testbench.log); \
+	  unknowns=$$(sed -n 's/^reset_unknowns = \([0-9][0-9]*\)$$/\1/p' $$folder/testbench.log); \
+	  if [ $$(grep -c '^failures = ' $$folder/testbench.log) -ne 1 ] || [ -z "$$count" ]; then \
+	    echo "$$copy: the testbench gave no failure count"; status=1; continue; fi; \
+	  echo "$$copy: failures = $$count, reset_unknowns = $$unknowns"; \
+	  grep -m 3 '^FAIL' $$folder/testbench.log; \
+	  if [ $$copy = unchanged ]; then [ "$$count" -eq 0 ] && [ "$$unknowns" = 0 ] || status=1; \
+	  else [ "$$count" -gt 0 ] || status=1; fi; \
+	done; exit $$status
 
 clean:
 	rm -rf build spec
