@@ -13,6 +13,9 @@ CORNERS = ("slow", "fast")
 FINAL = ("6_final.odb", "6_final.sdc", "6_final.spef")
 TIMEOUT = 4 * 3600  # seconds, for the whole flow on one busy core
 
+# Path groups of the strobe's clock-gating checks in the constraints, one for each clock edge at the gate
+GATING = ("gating_clk_rise", "gating_clk_fall")
+
 # FINAL QUERY
 # The query runs under the flow's own make, so it reads the Liberty of the corners that the flow had.
 QUERY = """\
@@ -60,7 +63,7 @@ def count(report, name):
 
 
 def slack_tables(report):
-    """{(corner, "max" or "min"): slack of each path group} from the tables under 'corner NAME SIDE'."""
+    """{(corner, "max" or "min"): {path group: slack}} from the tables under 'corner NAME SIDE'."""
     tables = {}
     lines = iter(report.splitlines())
     for line in lines:
@@ -70,7 +73,7 @@ def slack_tables(report):
         key = (head[1], head[2])
         if key in tables:
             raise FlowError(f"two {head[2]} tables for the {head[1]} corner")
-        rows = tables[key] = []
+        rows = tables[key] = {}
         for line in lines:
             fields = line.split()
             if not fields:
@@ -81,7 +84,9 @@ def slack_tables(report):
                 continue
             if len(fields) != 2:
                 raise FlowError(f"unexpected line in the {head[1]} {head[2]} table: {line.strip()!r}")
-            rows.append(number(fields[1], f"the {head[1]} {head[2]} slack of {fields[0]}"))
+            if fields[0] in rows:
+                raise FlowError(f"two {fields[0]} rows in the {head[1]} {head[2]} table")
+            rows[fields[0]] = number(fields[1], f"the {head[1]} {head[2]} slack of {fields[0]}")
     return tables
 
 
@@ -91,14 +96,22 @@ def figures(report):
     found = {"route_violations": count(report, "drc_violations") + count(report, "antenna_nets")}
 
     # Recovery and removal checks sit in their own path group and count with setup and hold.
+    # The gating checks take the clock as data, so their max rows are hold checks and their min
+    # rows setup checks. A table without them means the final SDC lost the checks.
     tables = slack_tables(report)
-    for side, name in (("max", "setup_slack_ns"), ("min", "hold_slack_ns")):
-        worst = []
-        for corner in CORNERS:
-            if not tables.get((corner, side)):
+    slacks = {"setup_slack_ns": [], "hold_slack_ns": []}
+    for corner in CORNERS:
+        for side, plain, gating in (("max", "setup_slack_ns", "hold_slack_ns"),
+                                    ("min", "hold_slack_ns", "setup_slack_ns")):
+            rows = tables.get((corner, side))
+            if not rows:
                 raise FlowError(f"no {side} slack for the {corner} corner")
-            worst.append(min(tables[(corner, side)]))
-        found[name] = min(worst)
+            for group in GATING:
+                if group not in rows:
+                    raise FlowError(f"no clock-gating check {group} in the {corner} {side} table")
+            for group, slack in rows.items():
+                slacks[gating if group in GATING else plain].append(slack)
+    found.update((name, min(values)) for name, values in slacks.items())
     return found
 
 
