@@ -14,20 +14,36 @@ vdvdd dvdd 0 {vdd}
 vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 249n 500n)
 rclk clk_source clk 50
 cclk clk 0 1p
-vrst rst_n 0 pwl(0 {vdd} 20n {vdd} 21n 0 100n 0 101n {vdd})
-vcal cal_en 0 pwl(0 0 0.3u 0 0.301u {vdd})
-vpc5 pc5 0 {vdd}
-vpc4 pc4 0 0
-vpc3 pc3 0 0
-vpc2 pc2 0 0
-vpc1 pc1 0 0
-vpc0 pc0 0 0
-vgc5 gc5 0 {vdd}
-vgc4 gc4 0 0
-vgc3 gc3 0 0
-vgc2 gc2 0 0
-vgc1 gc1 0 0
-vgc0 gc0 0 0
+vrst rst_source 0 pwl(0 {vdd} 20n {vdd} 21n 0 100n 0 101n {vdd})
+rrst rst_source rst_n 50
+crst rst_n 0 1p
+vcal cal_source 0 pwl(0 0 0.3u 0 0.301u {vdd})
+rcal cal_source cal_en 50
+ccal cal_en 0 1p
+vpc5 pc5_source 0 {vdd}
+rpc5 pc5_source pc5 50
+vpc4 pc4_source 0 0
+rpc4 pc4_source pc4 50
+vpc3 pc3_source 0 0
+rpc3 pc3_source pc3 50
+vpc2 pc2_source 0 0
+rpc2 pc2_source pc2 50
+vpc1 pc1_source 0 0
+rpc1 pc1_source pc1 50
+vpc0 pc0_source 0 0
+rpc0 pc0_source pc0 50
+vgc5 gc5_source 0 {vdd}
+rgc5 gc5_source gc5 50
+vgc4 gc4_source 0 0
+rgc4 gc4_source gc4 50
+vgc3 gc3_source 0 0
+rgc3 gc3_source gc3 50
+vgc2 gc2_source 0 0
+rgc2 gc2_source gc2 50
+vgc1 gc1_source 0 0
+rgc1 gc1_source gc1 50
+vgc0 gc0_source 0 0
+rgc0 gc0_source gc0 50
 
 * SEARCH LOGIC
 xlogic clk rst_n cal_en cmp pc5 pc4 pc3 pc2 pc1 pc0 gc5 gc4 gc3 gc2 gc1 gc0

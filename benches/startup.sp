@@ -3,7 +3,14 @@ Bias reference start-up from a supply ramp
 
 * SUPPLY RAMP
 vvdd vdd 0 pwl(0 0 1u {vdd})
-vcal cal 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {vdd})
+
+* CALIBRATION MODE THROUGH THE CORE'S DRIVERS
+vcal cal_source 0 pwl(0 0 1u {vdd})
+rcal cal_source cal_en 50
+ccal cal_en 0 1p
+xical cal_en 0 0 dvdd dvdd cal_b sky130_fd_sc_hd__inv_1
+xjcal cal_b 0 0 dvdd dvdd cal sky130_fd_sc_hd__inv_1
 
 * BIAS WITH RECEIVING DIODES
 xbias vdd 0 cal ib_rfi ib_rfq ib_quad ib_out ib_dacp ib_dacg ib_mth ib_mdl ib_cmp bias

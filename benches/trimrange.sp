@@ -5,7 +5,10 @@
 * SUPPLIES AND MODE
 vvdd vdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
-vcal cal 0 0
+vcal cal_source 0 0
+rcal cal_source cal_en 50
+xical cal_en 0 0 dvdd dvdd cal_b sky130_fd_sc_hd__inv_1
+xjcal cal_b 0 0 dvdd dvdd cal sky130_fd_sc_hd__inv_1
 
 * BIAS
 xbias vdd 0 cal ib_rfi ib_rfq ib_quad ib_out ib_dacp ib_dacg ib_mth ib_mdl ib_cmp bias
@@ -72,7 +75,8 @@ rif if_p if_n 50k
 set wr_singlescale
 set wr_vecnames
 * CODE CASES
-* The window of 200 ns starts at 250 ns, after the re-bias constants have settled from the code edges.
+* The 200 ns window from 250 ns comes before the LO2 path has settled from the code edges at 1 ns.
+* It reads less phase change than a settled window would, so the phase rows are a lower bound.
 set phase_codes = ( 32 0 63 32 32 )
 set gain_codes = ( 32 32 32 0 63 )
 set labels = ( mid phase_low phase_high gain_low gain_high )

@@ -38,25 +38,43 @@ rlo2qn lo2_qn_source lo2_qn 50
 vclk clk_source 0 PULSE(0 {vdd} 50n 1n 1n 249n 500n)
 rclk clk_source clk 50
 cclk clk 0 1p
-vrst rst_n 0 PWL(0 {vdd} 20n {vdd} 21n 0 100n 0 101n {vdd})
-vcal cal_en 0 PWL(0 0 {cal_at} 0 {cal_at+1n} {vdd})
+vrst rst_source 0 PWL(0 {vdd} 20n {vdd} 21n 0 100n 0 101n {vdd})
+rrst rst_source rst_n 50
+crst rst_n 0 1p
+vcal cal_source 0 PWL(0 0 {cal_at} 0 {cal_at+1n} {vdd})
+rcal cal_source cal_en 50
+ccal cal_en 0 1p
 * A detector sweep holds the logic in normal mode with logic_lag, so the static codes reach the DACs
 * while the analog blocks calibrate.
-vlogic_cal logic_cal 0 PWL(0 0 {cal_at+logic_lag} 0 {cal_at+logic_lag+1n} {vdd})
+vlogic_cal logic_cal_source 0 PWL(0 0 {cal_at+logic_lag} 0 {cal_at+logic_lag+1n} {vdd})
+rlogic_cal logic_cal_source logic_cal 50
+clogic_cal logic_cal 0 1p
 
 * STATIC CODES
-vpc5 pc5 0 {vdd*(floor(phase_code/32)-2*floor(phase_code/64))}
-vpc4 pc4 0 {vdd*(floor(phase_code/16)-2*floor(phase_code/32))}
-vpc3 pc3 0 {vdd*(floor(phase_code/8)-2*floor(phase_code/16))}
-vpc2 pc2 0 {vdd*(floor(phase_code/4)-2*floor(phase_code/8))}
-vpc1 pc1 0 {vdd*(floor(phase_code/2)-2*floor(phase_code/4))}
-vpc0 pc0 0 {vdd*(phase_code-2*floor(phase_code/2))}
-vgc5 gc5 0 {vdd*(floor(gain_code/32)-2*floor(gain_code/64))}
-vgc4 gc4 0 {vdd*(floor(gain_code/16)-2*floor(gain_code/32))}
-vgc3 gc3 0 {vdd*(floor(gain_code/8)-2*floor(gain_code/16))}
-vgc2 gc2 0 {vdd*(floor(gain_code/4)-2*floor(gain_code/8))}
-vgc1 gc1 0 {vdd*(floor(gain_code/2)-2*floor(gain_code/4))}
-vgc0 gc0 0 {vdd*(gain_code-2*floor(gain_code/2))}
+vpc5 pc5_source 0 {vdd*(floor(phase_code/32)-2*floor(phase_code/64))}
+rpc5 pc5_source pc5 50
+vpc4 pc4_source 0 {vdd*(floor(phase_code/16)-2*floor(phase_code/32))}
+rpc4 pc4_source pc4 50
+vpc3 pc3_source 0 {vdd*(floor(phase_code/8)-2*floor(phase_code/16))}
+rpc3 pc3_source pc3 50
+vpc2 pc2_source 0 {vdd*(floor(phase_code/4)-2*floor(phase_code/8))}
+rpc2 pc2_source pc2 50
+vpc1 pc1_source 0 {vdd*(floor(phase_code/2)-2*floor(phase_code/4))}
+rpc1 pc1_source pc1 50
+vpc0 pc0_source 0 {vdd*(phase_code-2*floor(phase_code/2))}
+rpc0 pc0_source pc0 50
+vgc5 gc5_source 0 {vdd*(floor(gain_code/32)-2*floor(gain_code/64))}
+rgc5 gc5_source gc5 50
+vgc4 gc4_source 0 {vdd*(floor(gain_code/16)-2*floor(gain_code/32))}
+rgc4 gc4_source gc4 50
+vgc3 gc3_source 0 {vdd*(floor(gain_code/8)-2*floor(gain_code/16))}
+rgc3 gc3_source gc3 50
+vgc2 gc2_source 0 {vdd*(floor(gain_code/4)-2*floor(gain_code/8))}
+rgc2 gc2_source gc2 50
+vgc1 gc1_source 0 {vdd*(floor(gain_code/2)-2*floor(gain_code/4))}
+rgc1 gc1_source gc1 50
+vgc0 gc0_source 0 {vdd*(gain_code-2*floor(gain_code/2))}
+rgc0 gc0_source gc0 50
 
 * CORE AND LOGIC
 xcore vdd 0 dvdd 0 rf_in lo1_ip lo1_in lo1_qp lo1_qn lo2_ip lo2_in lo2_qp lo2_qn if_p if_n cal_en
