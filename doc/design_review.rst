@@ -34,7 +34,7 @@ its failing case, its severity, the fix and the test or run that covers it here.
      - Each bit is tried at one clock edge, strobed 500 ns later and decided on the opposite edge
        250 ns after the strobe, where the next bit is tried, so a bit takes 1.5 cycles and the strobes
        fall on rising and falling edges in turn. The comparator is ignored during auto-zero.
-       cal_done rises at the start of calibration cycle 24 (12.55 us after cal_en), against the
+       cal_done rises at the start of calibration cycle 24 (12.0 to 12.5 us after cal_en), against the
        cycle 26 that the plan allows. The first chain took two cycles a bit and 32 cycles.
      - The ``logic`` bench of ``signoff/weaver.toml`` (``python3 -m weaver.logic``, rows
        ``logic_bench`` and ``logic_reset``, and ``make test-logic`` while working): Icarus bench of
@@ -42,7 +42,8 @@ its failing case, its severity, the fix and the test or run that covers it here.
        after each strobe and during auto-zero, all 64 targets in both senses of the comparator, in
        CI. It also checks that every strobe comes 500 ns or more after the last change of a code,
        sel or auto-zero, that no code changes during a strobe or less than 250 ns after it, six
-       strobes a trim, the gain code at 32 during the phase bits and cal_done by cycle 26. Wrong
+       strobes a trim and the gain code at 32 during the phase bits. Each strobe, auto-zero edge,
+       sel and cal_done must change at its own edge of the schedule, with cal_done at E24 (R29). Wrong
        schedules applied to a copy of the RTL by hand (250 ns of settling, the answer taken on the
        strobe's own edge, a seventh strobe, a late cal_done) each gave 128 or more failures. The
        answer taken on the strobe's own edge is planted in CI as the fault
@@ -134,10 +135,11 @@ own runs. Each names the run that covers it now, and what is still open.
        code for both trims at tt and ss_hot. The flip is taken from each code's detector reading less
        its reading with that multiplier's x-port shorted, which is what the auto-zeroed comparator
        decides on. IRR is run at the flip and one code either side, and one code further out while
-       the best lies at an edge, up to three more. At tt (``signoff sim`` of the sweep at tt alone, on commit 8eb6a03)
-       the phase trim flips at 41, where the zeroed theta reading goes from -0.242 mV at 40 to
-       +0.157 mV, and the best code is 40: 46.6, 52.6, 51.3 and 45.6 dB at codes 39 to 42, each
-       within 0.04 dB over the next window. The gain trim, with its detectors at phase code 41,
+       the best lies at an edge, up to three more. A sweep at tt made at 0.1 ns steps on an earlier
+       extraction, from commit 8eb6a03, which is not in the history, flipped the phase trim at 41,
+       where the zeroed theta reading went from -0.242 mV at 40 to +0.157 mV (a detector null at
+       40.6). The search's own readings put it at 39.8 instead (R27). The best code is 40: 46.6,
+       52.6, 51.3 and 45.6 dB at codes 39 to 42, each within 0.04 dB over the next window. The gain trim, with its detectors at phase code 41,
        flips at 33 (+0.296 and -0.054 mV at 32 and 33). At phase code 40 it gave 52.6 dB at gain
        code 32 and 45.3 dB at 33, and the run stopped before the codes below 32 that would bracket
        the best. The gain comparison at tt and both comparisons at ss_hot stay open. An earlier
@@ -368,3 +370,80 @@ open and where it stands.
        minutes, 8d2eb5a, at 234 to 247). The 40 minutes aimed at on the faster host was not measured here. The two
        signoff jobs that are not trim benches stand idle once the other benches are done, and a
        command cannot tell that they are, so the IRR runs share six of the eight cores.
+
+The chain after the logic, flow and search-accuracy landings was read in the same way, on its
+netlists, benches, RTL and flow scripts, with the logic testbench run on changed copies of the RTL.
+Each finding below names the run that covers it now, or says that it is open and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27 search null
+     - The IRR at phase codes 39 to 42 (46.6, 52.6, 51.3 and 45.6 dB) fits an image null at 40.4.
+       A search at tt on commit 259f40f that saved the comparator inputs read zeroed theta of
+       +0.094 mV at code 40 and -0.411 mV at 39, so the detector null in the search lies at 39.8,
+       0.6 code (about 0.12 degree) below it. Every decision agreed with the sign of its zeroed
+       reading. The R11 record put the detector null at 40.6, from a sweep at 0.1 ns steps on an
+       earlier extraction.
+     - serious
+     - Find what moves the detector null in the search (the extracted block's b-node spread at 330
+       and 430 MHz, alpha_c, the pull of the gain code on the theta reading) and remove it in the
+       circuit or the layout. A code offset in the logic is no fix.
+     - Open, in ``signoff/pending`` (``review_r27``). The R11 record now names its sweep's step and
+       extraction. The trim bench does not yet print the comparator inputs at each strobe.
+   * - R28 cal_done time
+     - The README gave cal_done as 12.55 us after cal_en, where the RTL raises it at E24, 12.0 to
+       12.5 us after cal_en. 12.55 us is the time into a run with cal_en at 0.3 us.
+     - moderate
+     - The README states it as the tester trim procedure does.
+     - The ``logic`` bench, which now checks cal_done at E24 (R29).
+   * - R29 logic schedule
+     - The testbench accepted cal_done up to cycle 26 and any strobe 500 ns or more after the last
+       input change. A copy of the RTL with cal_done at E26 gave no failures.
+     - moderate
+     - The testbench holds each strobe, the auto-zero windows, sel and cal_done to their own edges
+       of the schedule, with cal_done at E24, and reads the codes 13 us after cal_en rises.
+     - The ``logic`` bench in CI. ``make logic-copies`` on commit d0d100a: the RTL gave 0 failures,
+       the copy with cal_done at E26 gave 1024 (the earlier testbench gave 0), and the copy with
+       every strobe half a cycle late gave 7032 (the earlier testbench gave 3960). The planted fault
+       ``answer_on_strobe_edge`` still gives 1516.
+   * - R30 model sources
+     - No CI bench prints the model's parameters: theta and dA at the first IF come only from
+       ``make rfblocks`` at tt, nothing prints alpha_c or the DAC steps, there is no ``.noise`` deck,
+       and the error-path offset exists only at ss_cold.
+     - serious
+     - The model's block runs are made in the bench that prints its rows, at that bench's corner.
+     - Open, in ``signoff/pending`` (``review_r30``, ``model`` and the three model rows).
+   * - R31 bench controls
+     - cal_en, reset and the static pins were ideal sources, and ``startup.sp`` drove the internal
+       node cal past the core's two inv_1 drivers.
+     - moderate
+     - Reset, cal_en, logic_cal and the static code pins of the whole-chain and mismatch benches come
+       through 50 ohm, the edges with 1 pF on the node. The startup and trimrange benches reach cal
+       through the two inv_1 drivers from a 50 ohm source. The make-target block benches
+       (``rfblocks``, ``review_r6``, ``lo2path``, ``errpath``) still hold cal or the comparator
+       controls at ideal levels.
+     - The benches as run in CI. ``signoff sim`` of single benches on commit c4d4b9d gave the same
+       figures as the last CI run for calcurrent at tt (7.44972 mA) and for mismatch at ss_cold
+       (0.1208522 degree and 0.01316894 dB), trimrange at tt gave -9.8227 and +10.1257 degrees and
+       -1.8766 and +1.8173 dB, and startup at tt 0.952 us, with cal following cal_en through the
+       drivers.
+   * - R32 strobe gate
+     - The strobe is the clock gated by two registered enables, and nothing checked the gate for
+       glitches. The flow's constraints set no clock-gating check.
+     - moderate
+     - Synthesis makes the gate one mux2 with the clock on its select, on which OpenSTA infers no
+       clock-gating check, so ``flow/constraint.sdc`` declares data checks at the gate: each clock
+       edge must reach the select after the enable of the term it opens has settled and before the
+       enable of the term it closes changes. Their slacks count in the flow's setup and hold
+       figures, and ``weaver.flow`` fails when a table lacks them.
+     - The ``flow`` bench in CI. A flow run by hand on commit 515c801 gave a hold slack of
+       0.0843 ns from these checks (the low-phase enable against the rising edge at the fast
+       corner), and a copy of the RTL with the high-phase enable registered on the rising edge gave
+       -249.7961 ns.

@@ -9,7 +9,8 @@ two error multipliers with a 3 MHz low-pass give V_theta = LPF((b4 - b1)(b2 - b3
 V_Delta = LPF(b4² - b1²) without any test tone. A comparator and a successive-approximation search set
 two 6-bit current DACs that tune the LO2 all-pass stages, phase first and gain second. Each bit gets
 500 ns of settling before its strobe and is decided on the opposite clock edge 250 ns later, so a bit
-takes 1.5 cycles of the 2 MHz clock and cal_done rises 12.55 us after cal_en (calibration cycle 24).
+takes 1.5 cycles of the 2 MHz clock and cal_done rises at calibration cycle 24, 12.0 to 12.5 us
+after cal_en.
 The tester reads the codes and returns them on static pins.
 
 ```
@@ -66,7 +67,14 @@ The search (`rtl/trim_sar.sv`) is one SystemVerilog source for the ngspice d_cos
 testbench and the OpenROAD flow. The `logic` bench builds the testbench from source and runs all 64
 targets in both senses of the comparator, against comparator models that answer X for 5 ns after
 each strobe and during auto-zero. It counts the failed checks, and every unknown output from the
-end of reset on. The `flow` bench runs the stock OpenROAD flow for sky130hd on one core with a fixed
+end of reset on. The testbench holds the search to its schedule: each of the twelve strobes must
+rise at its own clock edge and last one half-cycle, the auto-zero controls and sel must change only
+at the edges of their windows, cal_done must rise at E24, and the codes are read 13 us after
+cal_en rises, as a tester would. `make logic-copies` runs it on two deliberate slips applied to
+copies of the RTL (`tests/cases/`): cal_done at E26 gave 1024 failures, where the earlier
+testbench gave none, and every strobe half a cycle late gave 7032.
+
+The `flow` bench runs the stock OpenROAD flow for sky130hd on one core with a fixed
 seed, with the 2 MHz clock, a 5 % derate and the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty of the standard cells. It reads the detailed router's DRC markers, the antenna nets
 and the worst slack of each corner from the final database.
@@ -80,8 +88,13 @@ and the worst slack of each corner from the final database.
 | worst hold slack, fast corner | 0.156 ns |
 
 These come from the CI run named under Results. The strobe output is the clock gated by two
-registered enables, and the timer checks it from those registers only, not along the clock's own
-path through the gate.
+registered enables in one mux2 with the clock on its select. OpenSTA infers no clock-gating check
+on that cell, so `flow/constraint.sdc` declares the checks as data checks at the gate: each clock
+edge must reach the select after the enable of the term that it opens has settled, and before the
+enable of the term that it closes changes. Their slacks at both corners count in the setup and hold
+figures, where the check against the closing edge counts as hold. A copy of the RTL with the
+high-phase enable registered on the rising edge, run through the flow by hand, gave a hold slack
+of -249.8 ns.
 
 ## Results
 
@@ -127,10 +140,10 @@ rfblocks`), so they hold for that drive. The start-up row is the bias cell with 
 line, after a 1 us supply ramp.
 
 The search gave codes 39 and 32 at tt, 39 and 32 at ss_cold, 41 and 33 at ss_hot and 40 and 33 at
-ff_hot, with cal_done at 12.55 us. IRR over 800 to 1000 ns read 46.53 dB at tt, 45.17 at ss_cold,
-44.99 at ss_hot and 49.49 at ff_hot, and over the window checked beside it, 600 to 800 ns, 46.53,
-45.15, 44.97 and 49.65 dB. Every image run kept its 20 ps steps, as no trimmed case's windows
-differed by more than 0.3 dB. Untrimmed IRR is 31.5 to 31.9 dB, with its two windows within 0.02 dB.
+ff_hot, with cal_done 12.55 us into the run (cal_en at 0.3 us). IRR over 800 to 1000 ns read
+46.53 dB at tt, 45.17 at ss_cold, 44.99 at ss_hot and 49.49 at ff_hot, and over the window checked
+beside it, 600 to 800 ns, 46.53, 45.15, 44.97 and 49.65 dB. Every image run kept its 20 ps steps,
+as no trimmed case's windows differed by more than 0.3 dB. Untrimmed IRR is 31.5 to 31.9 dB, with its two windows within 0.02 dB.
 Each tone is read after the slow drift of the output's DC levels is fitted to its mean over each IF
 period and taken away.
 
@@ -230,6 +243,7 @@ More runs are in the Makefile:
 | `make review-r6` | RF and IF mixers over 20 samples at ss_cold: leak against signal I/Q ratio, ML2 and ML3 against ML1 and ML4 |
 | `make crossed` | Each block's shortest bench at the crossings of process, supply, temperature and passives that the locked corners leave out (`benches/crossed.toml`) |
 | `make errpath`, `make rfblocks`, `make lo2path` | Block benches at tt |
+| `make logic-copies` | The logic testbench on the RTL and on copies with the deliberate schedule slips of `tests/cases/`, each of which must fail it |
 | `make flow` | The stock OpenROAD flow for sky130hd on the search logic, at its slow and fast corners with a 5 % derate, printing the routing violations and the worst setup and hold slack |
 | `make layout`, `make picture` | The GDS of ML1 to ML4 and its figure |
 | `make gmid` | gm/ID tables of the kit's devices into `build/gmid/` |
