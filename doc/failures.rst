@@ -144,6 +144,12 @@ IF mixers and output
 - Quad gates raised to 0.12 V below vdd starved the quads in the whole chain at ff_hot, where the bias
   gives about 25 uA, and conversion fell to 4.7 dB. The gates sit 0.15 V below vdd, the loads are
   1.38 kohm, and the IF amplifier gain is 1.9 dB higher.
+- The conversion bench ran at 0.1 ns steps, and its figure moved with the time points. Adding
+  50 ohm and 1 pF to the reset line, which reaches only the logic and changes nothing at the IF,
+  took the gain at ff_hot from 7.06 to 6.894 dB, and over successive 200 ns windows one run read
+  21.20, 21.32 and 21.50 mV where the other read 21.10, 21.03 and 21.09 mV. The same two decks at
+  20 ps steps both gave 21.119, 21.088 and 21.077 mV (6.888 dB over 400 to 600 ns), so the 0.1 ns
+  runs held up to 2 % of integration error. The bench now runs at 20 ps, 2.4 times the CPU.
 
 ML1 to ML4 layout
 -----------------
