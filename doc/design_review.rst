@@ -223,7 +223,8 @@ own runs. Each names the run that covers it now, and what is still open.
      - Open, in ``signoff/pending``. In the clean-clone CI run of commit 8d2eb5a the searches took
        49 to 52 CPU-minutes and the trim benches 69 to 81, on a host where the search costs 234 to
        247 CPU-seconds a simulated microsecond (57 to 59 and 83 to 98 in the run of fab6834, at
-       270 to 279). At the 85 of the faster host the same search is about 18 CPU-minutes.
+       270 to 279). At the 85 of the faster host the same search is about 18 CPU-minutes. The
+       clean-clone CI run of commit f2af6d1, on a host at 317 to 348, took 67 to 73 and 96 to 117.
 
 
 The chain with ML1 to ML4 extracted was read in the same way, on its circuits, its benches and where
@@ -369,7 +370,9 @@ open and where it stands.
        first (77.6 minutes, fab6834, at 270 to 279), and IRR runs without the RF-off partner (67.4
        minutes, 8d2eb5a, at 234 to 247). The 40 minutes aimed at on the faster host was not measured here. The two
        signoff jobs that are not trim benches stand idle once the other benches are done, and a
-       command cannot tell that they are, so the IRR runs share six of the eight cores.
+       command cannot tell that they are, so the IRR runs share six of the eight cores. The
+       clean-clone CI run of commit f2af6d1 took 77.5 minutes and 536 CPU-minutes with at most 8
+       runs at once, on a host at 317 to 348 CPU-seconds a simulated microsecond.
 
 The chain after the logic, flow and search-accuracy landings was read in the same way, on its
 netlists, benches, RTL and flow scripts, with the logic testbench run on changed copies of the RTL.

@@ -99,22 +99,20 @@ of -249.8 ns.
 ## Results
 
 The table is the `table.md` that `signoff run signoff/weaver.toml` wrote in `make test`, run by
-`.ci/run` with an empty HOME in a clean clone of commit d881d4a on 2026-12-22, which exited 0 after
-62.2 minutes; its search gave the same codes, and the same IRR over 800 to 1000 ns, as given below.
-The figures below the table and under Run time come from the green run of commit 8d2eb5a, which
-had the same circuits, benches and trim figures but neither the logic nor the flow bench. ML1 to
-ML4 are the extracted layout in every bench (each transistor's fingers merged), and every other block is the
-schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads (hence
-"on the schematic" in the status). Every row that is missed or not measured stands in
+`.ci/run` with an empty HOME in a clean clone of commit f2af6d1 on 2026-12-22, which exited 0 after
+77.5 minutes. The figures below the table and under Run time come from the same run. ML1 to ML4
+are the extracted layout in every bench (each transistor's fingers merged), and every other block
+is the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire
+loads (hence "on the schematic" in the status). Every row that is missed or not measured stands in
 `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 44.989 | dB | ss_hot | 44.989 | 49.486 | met on the schematic |
-| IRR after the on-chip search, typical | at least 40 | 46.533 | dB | tt | 46.533 | 46.533 | met on the schematic |
-| IRR at mid-scale codes, printed | no limit | 31.866 | dB | tt | 31.473 | 31.931 | measured on the schematic (stretch) |
-| IRR after trim, stretch goal | at least 50 | 46.533 | dB | tt | 46.533 | 46.533 | missed on the schematic (stretch) |
-| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | 0.216 | dB | tt | 0.216 | 0.216 | met on the schematic (stretch) |
+| IRR after the on-chip search, every corner, ML1 to ML4 extracted | at least 40 | 44.983 | dB | ss_hot | 44.983 | 49.583 | met on the schematic |
+| IRR after the on-chip search, typical | at least 40 | 46.497 | dB | tt | 46.497 | 46.497 | met on the schematic |
+| IRR at mid-scale codes, printed | no limit | 31.859 | dB | tt | 31.448 | 31.929 | measured on the schematic (stretch) |
+| IRR after trim, stretch goal | at least 50 | 46.497 | dB | tt | 46.497 | 46.497 | missed on the schematic (stretch) |
+| IRR loss at 1.62 V with codes found at 1.8 V | at most 3 | 0.194 | dB | tt | 0.194 | 0.194 | met on the schematic (stretch) |
 | most negative I/Q phase change | at most -5 | -6.6188 | deg | ss_hot vdd=1.62 | -9.8227 | -6.6188 | met on the schematic |
 | most positive I/Q phase change | at least 5 | 6.8478 | deg | ss_hot vdd=1.62 | 6.8478 | 10.126 | met on the schematic |
 | most negative I/Q gain change | at most -0.8 | -1.472 | dB | ss_cold vdd=1.62 | -2.0919 | -1.472 | met on the schematic |
@@ -124,14 +122,14 @@ schematic, simulated in ngspice with the kit's models, junction areas and estima
 | share of dies with IRR of 40 dB or more after trim, in the model | at least 0.95 |  |  |  |  |  | not measured |
 | model IRR less transistor IRR, untrimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
 | model IRR less transistor IRR, trimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
-| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.905 | dB | ff_hot | 6.905 | 13.545 | met on the schematic |
+| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.894 | dB | ff_hot | 6.894 | 13.534 | met on the schematic |
 | supply current in calibration mode | at most 10 | 7.4497 | mA | tt | 7.4497 | 7.4497 | met on the schematic |
 | supply ramp from zero to bias within 2% of final | at most 10 | 0.98557 | us | ss_cold | 0.94595 | 0.98557 | met on the schematic |
 | self-checking search bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations of the search logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 146.6 | ns | tt | 146.6 | 146.6 | met |
-| worst hold slack, slow and fast, 5% derate | at least 0 | 0.1564 | ns | tt | 0.1564 | 0.1564 | met |
+| worst hold slack, slow and fast, 5% derate | at least 0 | 0.0843 | ns | tt | 0.0843 | 0.0843 | met |
 
 The phase trim-range rows are read 250 to 450 ns after the codes step from code 0, before the LO2
 path settles, so the settled phase range is wider. The offset rows come from the mismatch bench,
@@ -141,11 +139,11 @@ line, after a 1 us supply ramp.
 
 The search gave codes 39 and 32 at tt, 39 and 32 at ss_cold, 41 and 33 at ss_hot and 40 and 33 at
 ff_hot, with cal_done 12.55 us into the run (cal_en at 0.3 us). IRR over 800 to 1000 ns read
-46.53 dB at tt, 45.17 at ss_cold, 44.99 at ss_hot and 49.49 at ff_hot, and over the window checked
-beside it, 600 to 800 ns, 46.53, 45.15, 44.97 and 49.65 dB. Every image run kept its 20 ps steps,
-as no trimmed case's windows differed by more than 0.3 dB. Untrimmed IRR is 31.5 to 31.9 dB, with its two windows within 0.02 dB.
-Each tone is read after the slow drift of the output's DC levels is fitted to its mean over each IF
-period and taken away.
+46.50 dB at tt, 45.17 at ss_cold, 44.98 at ss_hot and 49.58 at ff_hot, and over the window checked
+beside it, 600 to 800 ns, 46.52, 45.15, 44.97 and 49.64 dB. Every image run kept its 20 ps steps,
+as no trimmed case's windows differed by more than 0.3 dB. Untrimmed IRR is 31.4 to 31.9 dB, with
+its two windows within 0.06 dB. Each tone is read after the slow drift of the output's DC levels
+is fitted to its mean over each IF period and taken away.
 
 The search steps at 50 ps, where its detectors read within 0.02 degree of 10 ps steps, while the
 0.1 ns steps used before read the theta detector 0.105 degree away at tt (`make search-step`). Its
@@ -184,33 +182,31 @@ IF mixers' LO2 slopes for the leak and the signal differ most at ss, 1.98 V, -20
 ## Run time
 
 CPU time of the same run, from `python3 -m weaver.cpu --cores 8 build/signoff/weaver` (the step `make
-cpu-record`), which sums the CPU time that each ngspice run prints or that the trim command records:
+cpu-record`), which sums the CPU time that each ngspice run prints or that a command bench records:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| calcurrent | 1 | 9.0 |
-| conversion | 4 | 8.9 |
-| mismatch | 20 | 61.2 |
+| calcurrent | 1 | 16.2 |
+| conversion | 4 | 11.6 |
+| flow | 1 | 5.1 |
+| logic | 1 | 0.0 |
+| mismatch | 20 | 70.6 |
 | startup | 4 | 0.1 |
-| trim | 4 | 299.9 |
+| trim | 4 | 418.9 |
 | trimrange | 4 | 2.3 |
-| fault ml1_uncrossed: conversion | 4 | 7.9 |
-| all | 41 | 389.1 |
+| fault answer_on_strobe_edge: logic | 1 | 0.0 |
+| fault ml1_uncrossed: conversion | 4 | 10.8 |
+| all | 44 | 535.6 |
 
 signoff ran six benches at once on the 8 cores (`-j` of three quarters of `nproc`), and the trim
 benches ran their further ngspice runs on the two cores kept back and on the cores that trim benches
 lend once they start no more runs, so at most 8 ngspice runs were under way at once. The search took
-234 to 247 CPU-seconds a simulated microsecond (234 at ss_cold, 239 at tt, 245 at ss_hot and 247 at
-ff_hot), which marks this host as the slower of the two met so far (near 85 on the faster one). Each
-search simulates 12.65 us and took 49 to 52 CPU-minutes, and each trim bench 69 to 81 (81 at tt, with
-its 1.62 V runs). The whole of `.ci/run` took 67.4 minutes on 8 cores, against the 80 minutes allowed
-on the slower host and the 40 aimed at on the faster one, which was not measured here. The searches
-end 51 to 53 minutes into the weaver configuration's run, the last IRR run 10 minutes after the last
-search, and the fault's four conversion runs take the last 2 minutes.
-
-The landings before it ran their IRR runs to 800 ns with an RF-off partner for each trimmed case.
-The run of commit fab6834 took 77.6 minutes and 446 CPU-minutes on the same host at 270 to 279
-CPU-seconds a simulated microsecond, and the run of d77ff7d 85.5 minutes at 287 to 305.
+317 to 348 CPU-seconds a simulated microsecond (317 at ss_cold, 339 at tt, 347 at ff_hot and 348 at
+ss_hot), the slowest host met so far (234 to 247 on the same kind of machine in the run of commit
+8d2eb5a, near 85 on the faster one). Each search simulates 12.65 us and took 67 to 73 CPU-minutes,
+and each trim bench 96 to 117 (117 at tt, with its 1.62 V runs). The whole of `.ci/run` took 77.5
+minutes on 8 cores, against the 80 minutes allowed on the slower host and the 40 aimed at on the
+faster one, which was not measured here.
 
 ## Tools
 
