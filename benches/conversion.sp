@@ -12,8 +12,8 @@ set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(rf_in)
 * At 0.1 ns steps the 5 MHz output carried up to 2 % of integration error that moved with the time
-* points: 50 ohm and 1 pF on the reset line alone took ff_hot from 7.06 to 6.894 dB. Two such runs
-* at 20 ps steps gave 6.888 dB both.
+* points: 50 ohm and 1 pF on the reset line alone took ff_hot from 7.06 to 6.894 dB. The same two
+* decks at 20 ps steps gave 6.936 dB both.
 tran 20p 600n 0 20p
 wrdata conversion.dat v(if_p) v(if_n) v(rf_in)
 

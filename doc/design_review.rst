@@ -224,7 +224,7 @@ own runs. Each names the run that covers it now, and what is still open.
        49 to 52 CPU-minutes and the trim benches 69 to 81, on a host where the search costs 234 to
        247 CPU-seconds a simulated microsecond (57 to 59 and 83 to 98 in the run of fab6834, at
        270 to 279). At the 85 of the faster host the same search is about 18 CPU-minutes. The
-       clean-clone CI run of commit f2af6d1, on a host at 317 to 348, took 67 to 73 and 96 to 117.
+       clean-clone CI run of commit dcf7a12, on a host at 313 to 330, took 66 to 70 and 90 to 99.
 
 
 The chain with ML1 to ML4 extracted was read in the same way, on its circuits, its benches and where
@@ -267,8 +267,14 @@ open and where it stands.
      - Every image run takes steps of at most 20 ps, and a trimmed case whose two windows differ by
        more than 0.3 dB runs its image again at 10 ps and takes its figures from that run.
      - The trim bench in CI fails when the two windows of any case differ by more than 0.3 dB
-       (R22). Untrimmed at 20 ps, run by hand on commit a950e9d with ML1 to ML4 extracted: 31.859 and 31.859 dB at
-       tt, 31.924 and 31.899 dB at ss_cold.
+       (R22). Untrimmed at 20 ps, run by hand on commit a950e9d with ML1 to ML4 extracted: 31.859
+       and 31.859 dB at tt, 31.924 and 31.899 dB at ss_cold. The wanted runs keep 0.1 ns steps, at
+       which the conversion bench's 5 MHz output held up to 2 % of error that moved with the time
+       points (Design failures, IF mixers and output). The wanted tone of an IRR run may carry an
+       error of that order, which no run has measured yet, since no wanted run at 20 ps has been
+       compared with one at 0.1 ns. The bench controls' source resistances (R31), which change
+       nothing at the IF, moved the trimmed IRR of the same codes by -0.036 dB at tt, +0.003 at
+       ss_cold, -0.006 at ss_hot and +0.097 at ff_hot (clean-clone CI runs of d881d4a and f2af6d1).
    * - R22 window check
      - The second window was printed but gated nothing, and the 20 ps step was checked at tt only.
      - moderate
@@ -370,9 +376,10 @@ open and where it stands.
        first (77.6 minutes, fab6834, at 270 to 279), and IRR runs without the RF-off partner (67.4
        minutes, 8d2eb5a, at 234 to 247). The 40 minutes aimed at on the faster host was not measured here. The two
        signoff jobs that are not trim benches stand idle once the other benches are done, and a
-       command cannot tell that they are, so the IRR runs share six of the eight cores. The
-       clean-clone CI run of commit f2af6d1 took 77.5 minutes and 536 CPU-minutes with at most 8
-       runs at once, on a host at 317 to 348 CPU-seconds a simulated microsecond.
+       command cannot tell that they are, so the IRR runs share six of the eight cores. On a host
+       at 313 to 348 CPU-seconds a simulated microsecond, the clean-clone CI runs of commits
+       f2af6d1 and dcf7a12 took 97.5 and 86.7 minutes (536 and 506 CPU-minutes, at most 8 runs at
+       once), over the 80 minutes allowed on the slower host.
 
 The chain after the logic, flow and search-accuracy landings was read in the same way, on its
 netlists, benches, RTL and flow scripts, with the logic testbench run on changed copies of the RTL.
@@ -446,7 +453,7 @@ Each finding below names the run that covers it now, or says that it is open and
        edge must reach the select after the enable of the term it opens has settled and before the
        enable of the term it closes changes. Their slacks count in the flow's setup and hold
        figures, and ``weaver.flow`` fails when a table lacks them.
-     - The ``flow`` bench in CI. A flow run by hand on commit 515c801 gave a hold slack of
-       0.0843 ns from these checks (the low-phase enable against the rising edge at the fast
+     - The ``flow`` bench in CI. A flow run by hand on commit 515c801 and the clean-clone CI run of
+       dcf7a12 gave a hold slack of 0.0843 ns from these checks (the low-phase enable against the rising edge at the fast
        corner), and a copy of the RTL with the high-phase enable registered on the rising edge gave
        -249.7961 ns.

@@ -84,8 +84,8 @@ and the worst slack of each corner from the final database.
 | failed checks of the search testbench | 0 |
 | unknown outputs after reset | 0 |
 | routing and antenna violations | 0 |
-| worst setup slack, slow corner | 146.60 ns |
-| worst hold slack, fast corner | 0.156 ns |
+| worst setup slack, both corners | 146.60 ns |
+| worst hold slack, both corners (the strobe gate's check, fast corner) | 0.084 ns |
 
 These come from the CI run named under Results. The strobe output is the clock gated by two
 registered enables in one mux2 with the clock on its select. OpenSTA infers no clock-gating check
@@ -99,8 +99,8 @@ of -249.8 ns.
 ## Results
 
 The table is the `table.md` that `signoff run signoff/weaver.toml` wrote in `make test`, run by
-`.ci/run` with an empty HOME in a clean clone of commit f2af6d1 on 2026-12-22, which exited 0 after
-77.5 minutes. The figures below the table and under Run time come from the same run. ML1 to ML4
+`.ci/run` with an empty HOME in a clean clone of commit dcf7a12 on 2026-12-22, which exited 0 after
+86.7 minutes. The figures below the table and under Run time come from the same run. ML1 to ML4
 are the extracted layout in every bench (each transistor's fingers merged), and every other block
 is the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire
 loads (hence "on the schematic" in the status). Every row that is missed or not measured stands in
@@ -122,7 +122,7 @@ loads (hence "on the schematic" in the status). Every row that is missed or not 
 | share of dies with IRR of 40 dB or more after trim, in the model | at least 0.95 |  |  |  |  |  | not measured |
 | model IRR less transistor IRR, untrimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
 | model IRR less transistor IRR, trimmed | at least -3, at most 3 |  | dB |  |  |  | not measured |
-| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.894 | dB | ff_hot | 6.894 | 13.534 | met on the schematic |
+| RF port to IF output, 435 MHz to 5 MHz | at least 6 | 6.936 | dB | ff_hot | 6.936 | 13.533 | met on the schematic |
 | supply current in calibration mode | at most 10 | 7.4497 | mA | tt | 7.4497 | 7.4497 | met on the schematic |
 | supply ramp from zero to bias within 2% of final | at most 10 | 0.98557 | us | ss_cold | 0.94595 | 0.98557 | met on the schematic |
 | self-checking search bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -164,20 +164,20 @@ the same IRR figures to the last printed digit at all four corners.
 
 Outside CI, `make crossed` runs each block's shortest bench and the conversion bench, on the
 schematic, at the crossings that the locked corners leave out: ss at 1.98 V and -20 C, ff at 1.62 V
-and 85 C, ff at 1.62 V and -20 C, ss at 1.62 V and 85 C with low R and C, and ff at 1.98 V and
-85 C with high R and C. Its run, made by hand on the circuits of commit 13a1916, found no block
-that stopped working. With ML1 to ML4 as the schematic, conversion gain was lowest at ff, 1.62 V,
-85 C with 6.41 dB and at ss, 85 C with low R and C with 6.90 dB, against 6 dB. With the extracted
-block and the benches' 50 kohm load, the conversion gain fails 6 dB at ff, 1.62 V, 85 C: a `signoff
-sim` of the conversion bench there with low R and C, made by hand on commit 84f4be2 from a copy of
+and 85 C, ff at 1.62 V and -20 C, ss at 1.62 V and 85 C with low R and C, and ff at 1.98 V and 85 C
+with high R and C. Its run, made by hand on the circuits of commit 13a1916, found no block that
+stopped working. With ML1 to ML4 as the schematic, conversion gain was lowest at ff, 1.62 V, 85 C
+with 6.41 dB and at ss, 85 C with low R and C with 6.90 dB, against 6 dB. With the extracted block
+and the benches' 50 kohm load, the conversion gain fails 6 dB at ff, 1.62 V, 85 C: a `signoff sim`
+of the conversion bench there with low R and C, made by hand on commit 84f4be2 from a copy of
 `benches/crossed.toml` that takes ML1 to ML4 from the extraction as `signoff/weaver.toml` does, gave
-4.925 dB (6.399 dB with the schematic block, and 6.905 dB at the locked ff_hot corner as in CI). At
-every crossing the leak reached the first IF within 0.03 degree and 0.003 dB of the
-signal's I/Q errors (rfblocks), the bias started within 0.96 us, the comparator gave the same answers to
-its test steps as at tt (errpath), and the LO2 phase trim covered at least 7.9 degrees either way
-(lo2path). The
-IF mixers' LO2 slopes for the leak and the signal differ most at ss, 1.98 V, -20 C (0.878 against
-0.970).
+4.925 dB (6.399 dB with the schematic block, and 6.905 dB at the locked ff_hot corner as in CI).
+These conversion runs took the 0.1 ns steps that the bench had then, which can move the gain by up
+to 0.17 dB (Design failures, IF mixers and output). At every crossing the leak reached the first IF
+within 0.03 degree and 0.003 dB of the signal's I/Q errors (rfblocks), the bias started within 0.96
+us, the comparator gave the same answers to its test steps as at tt (errpath), and the LO2 phase
+trim covered at least 7.9 degrees either way (lo2path). The IF mixers' LO2 slopes for the leak and
+the signal differ most at ss, 1.98 V, -20 C (0.878 against 0.970).
 
 ## Run time
 
@@ -186,27 +186,29 @@ cpu-record`), which sums the CPU time that each ngspice run prints or that a com
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| calcurrent | 1 | 16.2 |
-| conversion | 4 | 11.6 |
-| flow | 1 | 5.1 |
+| calcurrent | 1 | 14.5 |
+| conversion | 4 | 24.7 |
+| flow | 1 | 5.0 |
 | logic | 1 | 0.0 |
-| mismatch | 20 | 70.6 |
+| mismatch | 20 | 71.3 |
 | startup | 4 | 0.1 |
-| trim | 4 | 418.9 |
-| trimrange | 4 | 2.3 |
+| trim | 4 | 374.0 |
+| trimrange | 4 | 2.1 |
 | fault answer_on_strobe_edge: logic | 1 | 0.0 |
-| fault ml1_uncrossed: conversion | 4 | 10.8 |
-| all | 44 | 535.6 |
+| fault ml1_uncrossed: conversion | 4 | 13.9 |
+| all | 44 | 505.7 |
 
 signoff ran six benches at once on the 8 cores (`-j` of three quarters of `nproc`), and the trim
 benches ran their further ngspice runs on the two cores kept back and on the cores that trim benches
 lend once they start no more runs, so at most 8 ngspice runs were under way at once. The search took
-317 to 348 CPU-seconds a simulated microsecond (317 at ss_cold, 339 at tt, 347 at ff_hot and 348 at
-ss_hot), the slowest host met so far (234 to 247 on the same kind of machine in the run of commit
-8d2eb5a, near 85 on the faster one). Each search simulates 12.65 us and took 67 to 73 CPU-minutes,
-and each trim bench 96 to 117 (117 at tt, with its 1.62 V runs). The whole of `.ci/run` took 77.5
-minutes on 8 cores, against the 80 minutes allowed on the slower host and the 40 aimed at on the
-faster one, which was not measured here.
+313 to 330 CPU-seconds a simulated microsecond (313 at ss_cold, 323 at tt, 325 at ss_hot and 330 at
+ff_hot), a slower host than any met before it (234 to 247 on the same kind of machine in the run of
+commit 8d2eb5a, near 85 on the faster one). Each search simulates 12.65 us and took 66 to 70
+CPU-minutes, and each trim bench 90 to 99 (99 at tt, with its 1.62 V runs). The whole of `.ci/run`
+took 86.7 minutes on 8 cores, over the 80 minutes allowed on the slower host and within the 120 that
+CI has. The run of commit f2af6d1, with the conversion bench still at 0.1 ns steps, took 97.5
+minutes and 536 CPU-minutes on the same host at 317 to 348 CPU-seconds a simulated microsecond. The
+40 minutes aimed at on the faster host was not measured here.
 
 ## Tools
 
