@@ -139,10 +139,10 @@ own runs. Each names the run that covers it now, and what is still open.
        extraction, from commit 8eb6a03, which is not in the history, flipped the phase trim at 41,
        where the zeroed theta reading went from -0.242 mV at 40 to +0.157 mV (a detector null at
        40.6). The search's own readings put it at 39.8 instead (R27). The best code is 40: 46.6,
-       52.6, 51.3 and 45.6 dB at codes 39 to 42, each within 0.04 dB over the next window. The gain trim, with its detectors at phase code 41,
-       flips at 33 (+0.296 and -0.054 mV at 32 and 33). At phase code 40 it gave 52.6 dB at gain
-       code 32 and 45.3 dB at 33, and the run stopped before the codes below 32 that would bracket
-       the best. The gain comparison at tt and both comparisons at ss_hot stay open. An earlier
+       52.6, 51.3 and 45.6 dB at codes 39 to 42, each within 0.04 dB over the next window. The gain
+       trim, with its detectors at phase code 41, flips at 33 (+0.296 and -0.054 mV at 32 and 33).
+       At phase code 40 it gave 52.6 dB at gain code 32 and 45.3 dB at 33, and the run stopped
+       before the codes below 32 that would bracket the best. The gain comparison at tt and both comparisons at ss_hot stay open. An earlier
        ss_hot run, without the shorted reading and at 0.1 ns steps, flipped at 44 with the rejection
        still rising below code 40. The detector sweeps took 55 and 74 CPU-minutes at tt, and each
        IRR code about 19. The trim bench in CI (commit
@@ -443,7 +443,8 @@ Each finding below names the run that covers it now, or says that it is open and
        figures as the last CI run for calcurrent at tt (7.44972 mA) and for mismatch at ss_cold
        (0.1208522 degree and 0.01316894 dB), trimrange at tt gave -9.8227 and +10.1257 degrees and
        -1.8766 and +1.8173 dB, and startup at tt 0.952 us, with cal following cal_en through the
-       drivers.
+       drivers. The clean-clone CI run of commit dcf7a12 gave the same startup, calcurrent,
+       trimrange and mismatch figures as that of d881d4a.
    * - R32 strobe gate
      - The strobe is the clock gated by two registered enables, and nothing checked the gate for
        glitches. The flow's constraints set no clock-gating check.
@@ -454,6 +455,6 @@ Each finding below names the run that covers it now, or says that it is open and
        enable of the term it closes changes. Their slacks count in the flow's setup and hold
        figures, and ``weaver.flow`` fails when a table lacks them.
      - The ``flow`` bench in CI. A flow run by hand on commit 515c801 and the clean-clone CI run of
-       dcf7a12 gave a hold slack of 0.0843 ns from these checks (the low-phase enable against the rising edge at the fast
-       corner), and a copy of the RTL with the high-phase enable registered on the rising edge gave
-       -249.7961 ns.
+       dcf7a12 gave a hold slack of 0.0843 ns from these checks (the low-phase enable against the
+       rising edge at the fast corner), and a copy of the RTL with the high-phase enable registered
+       on the rising edge gave -249.7961 ns.

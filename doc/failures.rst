@@ -148,8 +148,10 @@ IF mixers and output
   50 ohm and 1 pF to the reset line, which reaches only the logic and changes nothing at the IF,
   took the gain at ff_hot from 7.06 to 6.894 dB, and over successive 200 ns windows one run read
   21.20, 21.32 and 21.50 mV where the other read 21.10, 21.03 and 21.09 mV (``signoff sim`` at
-  ff_hot). The same two decks at 20 ps steps both gave 21.246, 21.215 and 21.204 mV (6.936 dB over
-  400 to 600 ns), so the 0.1 ns runs held up to 2 % of integration error. The bench now runs at
+  ff_hot on commit f2af6d1, with and without the reset line's 50 ohm and 1 pF). The same two decks
+  at 20 ps steps, the clean-clone CI run of commit dcf7a12 and a ``signoff sim`` of it without the
+  50 ohm and 1 pF, both gave 21.246, 21.215 and 21.204 mV (6.936 dB over 400 to 600 ns), so the
+  0.1 ns runs held up to 2 % of integration error. The bench now runs at
   20 ps, about 1.5 times the CPU (189 against 130 CPU-seconds at ff_hot).
 
 ML1 to ML4 layout
