@@ -405,8 +405,19 @@ Each finding below names the run that covers it now, or says that it is open and
      - Find what moves the detector null in the search (the extracted block's b-node spread at 330
        and 430 MHz, alpha_c, the pull of the gain code on the theta reading) and remove it in the
        circuit or the layout. A code offset in the logic is no fix.
-     - Open, in ``signoff/pending`` (``review_r27``). The R11 record now names its sweep's step and
-       extraction. The trim bench does not yet print the comparator inputs at each strobe.
+     - Open, in ``signoff/pending`` (``review_r27``). Static parts move the null only a little. A
+       static run at tt at 50 ps, each code less its own shorted reading, put the null at 40.23. The
+       search stores its offset at code 32, where the shorted reading lies lower (it moves 0.0067 mV
+       a code), so the static null of the search is near 40.1. The search reads code 40 500 ns after
+       the code steps from 48, and a step of the phase code kicks theta the wrong way through the
+       all-pass stage's re-bias. A run stepped from 48 to 40 read theta still 0.09 mV high after 500
+       ns and within 0.005 mV after 750 ns (Design failures, Search logic). A copy of the RTL with
+       750 ns for bits 4 and 3 found codes 40 and 32 at tt. With the schematic block in place of the
+       extracted one, the same static run put the null at 40.36, and its image null was not
+       measured. These were hand runs at tt, not in CI. The trim bench now prints the zeroed
+       comparator input at each strobe and the detector null of each trim, at every corner in CI.
+       ``make trim-sweep`` now takes its detector readings at the search's 50 ps and less the offset
+       stored at code 32, as the comparator does.
    * - R28 cal_done time
      - The README gave cal_done as 12.55 us after cal_en, where the RTL raises it at E24, 12.0 to
        12.5 us after cal_en. 12.55 us is the time into a run with cal_en at 0.3 us.

@@ -276,14 +276,24 @@ class DetectorTest(unittest.TestCase):
 
     def test_flip_takes_the_shorted_reading_away(self):
         found = measure.detector_readings(detector_log(self.readings), list(self.readings))
-        self.assertEqual(measure.zeroed_flip(found, 0), 42)
+        self.assertEqual(measure.zeroed_flip(found, 0, 40), 42)
         self.assertEqual(measure.flip(sorted(found), [found[code][0][0] > 0 for code in sorted(found)]), 39)
+
+    def test_flip_takes_the_shorted_reading_of_the_stored_code_only(self):
+        # The shorted reading moves with the code; the comparator keeps the one of the code it stored at.
+        moving = {code: ((1e-3 * (code - 38), 0.0), (1e-3 * (code - 36.5), 0.0)) for code in range(32, 46)}
+        self.assertEqual(measure.zeroed_flip(moving, 0, 32), 34)
+        self.assertEqual(measure.zeroed_flip(moving, 0, 40), 42)
 
     def test_flip_of_falling_detector_and_codes_in_any_order(self):
         falling = {code: ((0.0, 1e-3 * (30 - code)), (0.0, -2.5e-3)) for code in (36, 28, 32, 40, 20, 24)}
-        self.assertEqual(measure.zeroed_flip(falling, 1), 36)
+        self.assertEqual(measure.zeroed_flip(falling, 1, 32), 36)
         found = measure.detector_readings(detector_log(falling), [36, 28, 32, 40, 20, 24])
-        self.assertEqual(measure.zeroed_flip(found, 1), 36)
+        self.assertEqual(measure.zeroed_flip(found, 1, 32), 36)
+
+    def test_flip_without_the_stored_code_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.zeroed_flip(self.readings, 0, 32)
 
     def test_missing_reading_fails(self):
         log = detector_log(self.readings)
@@ -305,6 +315,50 @@ class DetectorTest(unittest.TestCase):
                     "detector 4O 1 1e-3 1e-3"):
             with self.assertRaises(MeasureError):
                 measure.detector_readings(log + bad + "\n", list(self.readings))
+
+
+class LogicCodeTest(unittest.TestCase):
+    def test_bits_most_significant_first(self):
+        self.assertEqual(measure.logic_code([1.8, 0.0, 1.79, 0.0, 0.0, 1.7], 1.8), 41)
+        self.assertEqual(measure.logic_code([0.0, 1.8, 0.01, 1.8, 1.8, 0.0], 1.8), 22)
+        self.assertEqual(measure.logic_code([1.62], 1.62), 1)
+
+    def test_level_between_rails_fails(self):
+        for level in (0.9, 0.37, 1.43):
+            with self.assertRaises(MeasureError):
+                measure.logic_code([1.8, level, 0.0], 1.8)
+
+    def test_missing_or_broken_level_fails(self):
+        for levels in ([], [1.8, float("nan")], [1.8, None], ["1.8"]):
+            with self.assertRaises(MeasureError):
+                measure.logic_code(levels, 1.8)
+
+
+class DetectorNullTest(unittest.TestCase):
+    # A search's zeroed readings at tt: -0.411 mV at 39 and +0.094 mV at 40 put the null at 39.814.
+    codes = [32, 48, 40, 36, 38, 39]
+    readings = [-3.169e-3, 2.878e-3, 0.094e-3, -1.524e-3, -0.840e-3, -0.411e-3]
+
+    def test_interpolated_between_nearest_codes(self):
+        self.assertAlmostEqual(measure.detector_null(self.codes, self.readings), 39 + 0.411 / 0.505, places=6)
+
+    def test_falling_detector_and_either_order(self):
+        codes, readings = [32, 16, 24, 28, 30, 29], [-2e-3, 2e-3, 1e-3, 0.5e-3, -0.25e-3, 0.25e-3]
+        self.assertAlmostEqual(measure.detector_null(codes, readings), 29.5, places=9)
+        self.assertAlmostEqual(measure.detector_null(codes[::-1], readings[::-1]), 29.5, places=9)
+        self.assertAlmostEqual(measure.detector_null([10, 12], [3e-3, -1e-3]), 11.5, places=9)
+
+    def test_sign_changing_twice_or_never_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.detector_null([32, 36, 40, 48], [-1e-3, 1e-3, -1e-4, 2e-3])
+        with self.assertRaises(MeasureError):
+            measure.detector_null([32, 48, 56], [1e-3, 2e-3, 3e-3])
+
+    def test_missing_or_broken_input_fails(self):
+        for codes, readings in (([], []), ([40], [1e-3]), ([39, 40], [1e-3]), ([40, 40], [-1e-3, 1e-3]),
+                                ([39, 40], [-1e-3, float("nan")])):
+            with self.assertRaises(MeasureError):
+                measure.detector_null(codes, readings)
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ class AdaptiveTest(unittest.TestCase):
     """The IRR side of one trim with the simulations replaced by a rejection that peaks at a given code."""
 
     def run_sweep(self, flip, peak, known=None):
-        readings = {flip - 1: ((-1e-4, 0.0), (0.0, 0.0)), flip: ((1e-4, 0.0), (0.0, 0.0))}
+        readings = {sweep.STORED_CODE: ((-1e-3, 0.0), (0.0, 0.0)), flip - 1: ((-1e-4, 0.0), (0.0, 0.0)), flip: ((1e-4, 0.0), (0.0, 0.0))}
         asked = []
 
         def irr_over_codes(setup, trim, codes, other_code, errors, jobs):

@@ -216,6 +216,43 @@ def fine_image(setup, name, drive):
     return tuple(measure.irr_db(w, i) for w, i in zip(wanted, image))
 
 
+SEARCH_STEP = 50e-12
+STROBES = 12  # six phase bits, then six gain bits
+
+
+def strobe_measures(level, start):
+    """Meas lines of the search run: both detectors, sel and every code pin as each strobe rises, and
+    each detector as az falls, where the comparator stores the error path's offset. Edges are counted
+    from start on, because the logic's outputs begin at half the supply, unknown, until the
+    co-simulation's first step, and ngspice then finds the first crossing at time zero and no other."""
+    after = f"td={start:.6g}"
+    lines = ["let theta = v(xcore.th_p) - v(xcore.th_n)", "let delta = v(xcore.dl_p) - v(xcore.dl_n)",
+             f"meas tran stored_theta find theta when v(az)={level:.4g} fall=1 {after}",
+             f"meas tran stored_delta find delta when v(az)={level:.4g} fall=2 {after}"]
+    vectors = [("theta", "theta"), ("delta", "delta"), ("sel", "v(sel)")]
+    vectors += [(f"{pins}{bit}", f"v({pins}{bit})") for pins in ("ph", "gn") for bit in range(5, -1, -1)]
+    for strobe in range(1, STROBES + 1):
+        lines += [f"meas tran strobe{strobe}_{name} find {vector} when v(strobe)={level:.4g} rise={strobe} {after}" for name, vector in vectors]
+    return lines
+
+
+def strobe_readings(found, vdd):
+    """(trim, code, zeroed reading) at each strobe of a search run: the detector that sel gives the
+    comparator, less the value that its auto-zero stored, beside the code on that trim's pins."""
+    names = ["stored_theta", "stored_delta"]
+    names += [f"strobe{strobe}_{name}" for strobe in range(1, STROBES + 1)
+              for name in ["theta", "delta", "sel"] + [f"{pins}{bit}" for pins in ("ph", "gn") for bit in range(6)]]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RuntimeError(f"the search run printed no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    readings = []
+    for strobe in range(1, STROBES + 1):
+        trim, pins, detector = ("gain", "gn", "delta") if measure.logic_code([found[f"strobe{strobe}_sel"]], vdd) else ("phase", "ph", "theta")
+        code = measure.logic_code([found[f"strobe{strobe}_{pins}{bit}"] for bit in range(5, -1, -1)], vdd)
+        readings.append((trim, code, found[f"strobe{strobe}_{detector}"] - found[f"stored_{detector}"]))
+    return readings
+
+
 def search_stop(cal_at):
     """End of the search run: AFTER_DONE past the edge where cal_done rises, for cal_en rising at cal_at."""
     first_edge = math.floor((cal_at - CLOCK_EDGE) / CLOCK_PERIOD) + 1
@@ -223,16 +260,21 @@ def search_stop(cal_at):
 
 
 def search(setup, name, drive):
-    """The trim search on the whole chain; returns (phase code, gain code, time of cal_done)."""
+    """The trim search on the whole chain; returns the phase code, the gain code, the time of cal_done
+    and the readings at each strobe (strobe_readings)."""
     stop = search_stop(drive.cal_at)
-    level = (drive.vdd or setup.vdd) / 2
+    vdd = drive.vdd or setup.vdd
+    level = vdd / 2
     probes = [f"cp{bit}" for bit in range(5, -1, -1)] + [f"cg{bit}" for bit in range(5, -1, -1)] + ["done"]
-    control = (f"save {' '.join(f'v({probe})' for probe in probes)}\n"
+    read = ["xcore.th_p", "xcore.th_n", "xcore.dl_p", "xcore.dl_n", "strobe", "az", "sel"]
+    read += [f"{pins}{bit}" for pins in ("ph", "gn") for bit in range(6)]
+    control = (f"save {' '.join(f'v({probe})' for probe in probes + read)}\n"
                # Against 10 ps steps, 50 ps read theta within 0.017 degree and delta within 0.0008 dB at tt and ss_hot; 0.1 ns
                # read 0.105 degree out at tt and bypass 0.011 dB (make search-step, ML1 to ML4 extracted).
-               f"tran 50p {stop:.6g} 0 50p\n"
+               f"tran {SEARCH_STEP * 1e12:.0f}p {stop:.6g} 0 {SEARCH_STEP * 1e12:.0f}p\n"
                + "\n".join(f"meas tran final_{probe} find v({probe}) at={stop - 20e-9:.6g}" for probe in probes)
-               + f"\nmeas tran done_at when v(done)={1.4 * level:.4g} rise=last")
+               + f"\nmeas tran done_at when v(done)={1.4 * level:.4g} rise=last\n"
+               + "\n".join(strobe_measures(level, drive.cal_at)))
     log = run(setup, name, deck(setup, drive, name, control), timeout=7200)
     found = values(log)
     missing = [probe for probe in probes if f"final_{probe}" not in found]
@@ -241,4 +283,4 @@ def search(setup, name, drive):
     if found["final_done"] < level:
         raise RuntimeError("cal_done never rose in the search run")
     code = lambda prefix: sum(int(found[f"final_{prefix}{bit}"] > level) << bit for bit in range(6))
-    return code("cp"), code("cg"), found["done_at"]
+    return code("cp"), code("cg"), found["done_at"], strobe_readings(found, vdd)

@@ -196,8 +196,46 @@ def detector_readings(log, codes):
     return {code: (found[code, 0], found[code, 1]) for code in codes}
 
 
-def zeroed_flip(readings, column):
-    """Flip code of a comparator that stored the shorted reading as its offset: the answer at each
-    code is the sign of the normal reading less the shorted one in that column (0 theta, 1 Delta)."""
+def zeroed_flip(readings, column, stored_code):
+    """Flip code of a comparator that stored its offset once, from the shorted reading at stored_code:
+    the answer at each code is the sign of its normal reading less that one, in the given column
+    (0 theta, 1 Delta)."""
+    if stored_code not in readings:
+        raise MeasureError(f"no shorted reading at the stored code {stored_code}")
+    stored = readings[stored_code][1][column]
     codes = sorted(readings)
-    return flip(codes, [readings[code][0][column] - readings[code][1][column] > 0 for code in codes])
+    return flip(codes, [readings[code][0][column] - stored > 0 for code in codes])
+
+
+def logic_code(levels, vdd):
+    """Code from the voltages of its bits, most significant first. Each must lie within a fifth of vdd
+    of a rail, so a bit caught between the rails fails rather than being read as either."""
+    if not levels:
+        raise MeasureError("no bits to read")
+    code = 0
+    for level in levels:
+        if not (isinstance(level, (int, float, np.floating)) and math.isfinite(level)):
+            raise MeasureError(f"bit level {level!r} is not a finite number")
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise MeasureError(f"bit level {level:.3g} V lies between the rails of {vdd:g} V")
+        code = 2 * code + (level >= 0.8 * vdd)
+    return code
+
+
+def detector_null(codes, readings):
+    """Code at which zeroed detector readings cross zero, interpolated between the two codes read
+    nearest to it on either side. Sorted by code, the readings must change sign exactly once, as a
+    successive-approximation search's readings do when every answer follows its reading's sign."""
+    if len(codes) != len(readings) or len(codes) < 2:
+        raise MeasureError("codes and readings differ in number, or are fewer than two")
+    if len(set(codes)) != len(codes):
+        raise MeasureError(f"a code is read twice: {sorted(codes)}")
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value) for value in readings):
+        raise MeasureError("a reading is not finite")
+    pairs = sorted(zip(codes, readings))
+    changes = [index for index in range(1, len(pairs)) if (pairs[index][1] > 0) != (pairs[index - 1][1] > 0)]
+    if len(changes) != 1:
+        listed = ", ".join(f"{code}: {value:.4g}" for code, value in pairs)
+        raise MeasureError(f"the readings change sign {len(changes)} times over the codes ({listed})")
+    (low, below), (high, above) = pairs[changes[0] - 1], pairs[changes[0]]
+    return low + (high - low) * below / (below - above)

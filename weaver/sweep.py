@@ -9,6 +9,7 @@ WINDOW_DETECTOR = (600e-9, 800e-9)  # whole periods of the 100 MHz beat and of L
 SHORT = {"phase": "az_theta", "gain": "az_delta"}
 DETECTOR = {"phase": "theta", "gain": "delta"}
 EXTRA_CODES = 3  # IRR codes a trim may add outward while its best lies at an edge
+STORED_CODE = 32  # the trim's code while its auto-zero stores the offset
 
 
 def detector_control(codes, trim, other, other_code):
@@ -16,7 +17,7 @@ def detector_control(codes, trim, other, other_code):
     lines += [f"  alterparam {trim}_code = $code", f"  alterparam {other}_code = {other_code}",
               f"  alterparam {SHORT[trim]} = $shorted", "  reset",
               "  save v(xcore.th_p) v(xcore.th_n) v(xcore.dl_p) v(xcore.dl_n)",
-              f"  tran 0.1n {WINDOW_DETECTOR[1]:.6g} 0 0.1n",
+              f"  tran {chain.SEARCH_STEP * 1e12:.0f}p {WINDOW_DETECTOR[1]:.6g} 0 {chain.SEARCH_STEP * 1e12:.0f}p",
               "  let theta = v(xcore.th_p) - v(xcore.th_n)", "  let delta = v(xcore.dl_p) - v(xcore.dl_n)",
               f"  meas tran theta_v avg theta from={WINDOW_DETECTOR[0]:.6g} to={WINDOW_DETECTOR[1]:.6g}",
               f"  meas tran delta_v avg delta from={WINDOW_DETECTOR[0]:.6g} to={WINDOW_DETECTOR[1]:.6g}",
@@ -26,7 +27,8 @@ def detector_control(codes, trim, other, other_code):
 
 def detectors(setup, name, codes, trim, other_code, errors, jobs):
     """Error voltages at the comparator input, averaged over WINDOW_DETECTOR, at each code of one trim,
-    read as they are and with the trim's multiplier x-port shorted."""
+    read as they are and with the trim's multiplier x-port shorted, at the search's time step. At
+    0.1 ns steps the theta readings at tt lay about half a code above those at 50 ps."""
     other = "gain" if trim == "phase" else "phase"
     # The logic stays in normal mode, so the static codes reach the DACs while the error path runs.
     drive = chain.Drive(cal_at=1e-9, logic_lag=1.0, stop=WINDOW_DETECTOR[1], **errors)
@@ -42,14 +44,20 @@ def detectors(setup, name, codes, trim, other_code, errors, jobs):
 
 
 def flip_code(setup, trim, other_code, errors, jobs):
-    """The code at which the auto-zeroed comparator's answer changes: every fourth code, then each code below that flip."""
+    """The code at which the auto-zeroed comparator's answer changes: every fourth code, then each code below that flip.
+
+    The comparator stores the shorted reading at STORED_CODE once, before the trim's first bit, so each
+    code's reading is taken less that one. The shorted reading moves with the code (about 0.007 mV a
+    phase code at tt), so near code 40 each code less its own shorted reading placed the null 0.14
+    code higher. These are settled readings: the search reads each code 500 ns after the code steps,
+    and its own strobe readings (weaver.trim) show what that leaves."""
     column = 0 if trim == "phase" else 1
     coarse = list(range(0, 64, 4))
     readings = detectors(setup, f"detector_{trim}_coarse", coarse, trim, other_code, errors, jobs)
-    rough = measure.zeroed_flip(readings, column)
+    rough = measure.zeroed_flip(readings, column, STORED_CODE)
     fine = list(range(rough - 3, rough))
     readings.update(detectors(setup, f"detector_{trim}_fine", fine, trim, other_code, errors, jobs))
-    return measure.zeroed_flip(readings, column), readings
+    return measure.zeroed_flip(readings, column, STORED_CODE), readings
 
 
 def irr_over_codes(setup, trim, codes, other_code, errors, jobs):
@@ -76,11 +84,12 @@ def sweep(setup, trim, detector_other, irr_other, errors, jobs, known=None):
     flip, readings = flip_code(setup, trim, detector_other, errors, jobs)
     column = 0 if trim == "phase" else 1
     detector = DETECTOR[trim]
+    stored = readings[STORED_CODE][1][column]
     for code in sorted(readings):
         normal, shorted = readings[code][0][column], readings[code][1][column]
         print(f"{trim}_{code}_{detector}_mv = {normal * 1e3:.4f}")
         print(f"{trim}_{code}_{detector}_shorted_mv = {shorted * 1e3:.4f}")
-        print(f"{trim}_{code}_{detector}_zeroed_mv = {(normal - shorted) * 1e3:.4f}")
+        print(f"{trim}_{code}_{detector}_zeroed_mv = {(normal - stored) * 1e3:.4f}")
     print(f"{trim}_flip_code = {flip}", flush=True)
     print(f"{trim}_detector_cpu_s = {cpu_seconds():.1f}", flush=True)
 

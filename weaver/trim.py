@@ -41,6 +41,22 @@ def less_off_tones(setup, name, windows):
             [measure.tone_over_drift(time, difference, chain.IF_HZ, start, stop) for start, stop in windows])
 
 
+def detector_nulls(strobes):
+    """Prints what the comparator saw at each strobe of the search and the code at which each trim's
+    zeroed readings cross zero. Returns the nulls, or the MeasureError that stopped them."""
+    for number, (trim, code, zeroed) in enumerate(strobes, 1):
+        print(f"strobe{number}_{trim}_code = {code}")
+        print(f"strobe{number}_zeroed_mv = {zeroed * 1e3:.4f}")
+    try:
+        nulls = {trim: measure.detector_null([code for kind, code, _ in strobes if kind == trim],
+                                             [zeroed for kind, _, zeroed in strobes if kind == trim]) for trim in ("phase", "gain")}
+    except measure.MeasureError as error:
+        return error
+    for trim, null in nulls.items():
+        print(f"{trim}_detector_null_code = {null:.3f}")
+    return nulls
+
+
 def step_check(setup, phase, gain, errors):
     """One image run at half the image step beside one at the image step, from static codes, with the
     wanted run that gives each its IRR. An RF-off run of the same codes gives the IRR of the RF-off
@@ -118,10 +134,11 @@ def trim(setup, options, errors):
         while not (searching.done() or cores.own_taken()):
             time.sleep(cores.POLL)
         beside = pool.submit(chain.irr_runs, setup, untrimmed)
-        phase, gain, done_at = searching.result()
+        phase, gain, done_at, strobes = searching.result()
         print(f"trim_phase_code = {phase}")
         print(f"trim_gain_code = {gain}")
         print(f"cal_done_us = {done_at * 1e6:.4f}")
+        nulls = detector_nulls(strobes)
         print(f"search_us = {chain.search_stop(search_drive.cal_at) * 1e6:.4f}")
         print(f"search_cpu_s = {kit.run_cpu(setup.folder, 'search'):.1f}", flush=True)
 
@@ -159,6 +176,9 @@ def trim(setup, options, errors):
     print(f"bench_cpu_s = {cpu_seconds():.1f}")
 
     # The figures above are printed first, so that a failed comparison still shows them.
+    if isinstance(nulls, measure.MeasureError):
+        print(f"weaver.trim: at {setup.corner}, the strobe readings give no detector null: {nulls}", file=sys.stderr)
+        return 1
     try:
         spread = measure.window_spread(found, WINDOW_AGREEMENT_DB)
     except measure.MeasureError as error:

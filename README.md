@@ -149,8 +149,13 @@ The search steps at 50 ps, where its detectors read within 0.02 degree of 10 ps 
 0.1 ns steps used before read the theta detector 0.105 degree away at tt (`make search-step`). Its
 answer sits one code below the best-IRR code at tt, where codes 40 and 32 gave 52.6 dB in an
 earlier landing's CI and in the trim sweep, so the stretch goal of 50 dB at tt is missed with
-46.5 dB. This is the detector null against the image null of design review R11, which stays open
-in `signoff/pending`.
+46.5 dB. The search reads code 40 500 ns after the code steps down from 48, before the LO2 path
+has settled from that step, and drops bit 3 (design review R27 and Design failures, Search logic).
+Codes 40 and 32 gave 52.52 dB in a hand run at tt on these circuits. The fix is not made yet, and
+R11 and R27 stay open in `signoff/pending`. The trim bench prints what the comparator saw at each
+strobe, its input less the offset stored at the end of the auto-zero (`strobeN_zeroed_mv`, with the
+code on the pins), and the code at which each trim's readings cross zero, interpolated between the
+nearest codes read on either side (`phase_detector_null_code` and `gain_detector_null_code`).
 
 Magic lists the extracted block's 370 parasitic capacitors in a different order in each extraction,
 and ngspice's answer moves with that order: two clean-clone CI runs with the same circuits (commits
