@@ -379,7 +379,8 @@ open and where it stands.
        command cannot tell that they are, so the IRR runs share six of the eight cores. On a host
        at 313 to 348 CPU-seconds a simulated microsecond, the clean-clone CI runs of commits
        f2af6d1 and dcf7a12 took 97.5 and 86.7 minutes (536 and 506 CPU-minutes, at most 8 runs at
-       once), over the 80 minutes allowed on the slower host.
+       once), over the 80 minutes allowed on the slower host. The clean-clone CI run of commit
+       8f6b6c2, on the same circuits at 209 to 234, took 63.5 minutes and 375 CPU-minutes.
 
 The chain after the logic, flow and search-accuracy landings was read in the same way, on its
 netlists, benches, RTL and flow scripts, with the logic testbench run on changed copies of the RTL.
@@ -416,6 +417,9 @@ Each finding below names the run that covers it now, or says that it is open and
        extracted one, the same static run put the null at 40.36, and its image null was not
        measured. These were hand runs at tt, not in CI. The trim bench now prints the zeroed
        comparator input at each strobe and the detector null of each trim, at every corner in CI.
+       In the clean-clone CI run of commit 8f6b6c2 the phase nulls were 39.81 at tt (code 40 at
+       +0.100 mV), 39.72 at ss_cold, 41.74 at ss_hot and 41.00 at ff_hot. At ss_hot code 40, read
+       after the step from 48, gave -0.083 mV and code 41, read after the step from 42, -0.162 mV.
        ``make trim-sweep`` now takes its detector readings at the search's 50 ps and less the offset
        stored at code 32, as the comparator does.
    * - R28 cal_done time

@@ -99,8 +99,8 @@ of -249.8 ns.
 ## Results
 
 The table is the `table.md` that `signoff run signoff/weaver.toml` wrote in `make test`, run by
-`.ci/run` with an empty HOME in a clean clone of commit dcf7a12 on 2026-12-22, which exited 0 after
-86.7 minutes. The figures below the table and under Run time come from the same run. ML1 to ML4
+`.ci/run` with an empty HOME in a clean clone of commit 8f6b6c2 on 2026-12-22, which exited 0 after
+63.5 minutes. The figures below the table and under Run time come from the same run. ML1 to ML4
 are the extracted layout in every bench (each transistor's fingers merged), and every other block
 is the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire
 loads (hence "on the schematic" in the status). Every row that is missed or not measured stands in
@@ -156,6 +156,11 @@ R11 and R27 stay open in `signoff/pending`. The trim bench prints what the compa
 strobe, its input less the offset stored at the end of the auto-zero (`strobeN_zeroed_mv`, with the
 code on the pins), and the code at which each trim's readings cross zero, interpolated between the
 nearest codes read on either side (`phase_detector_null_code` and `gain_detector_null_code`).
+In the run named above the phase readings crossed zero at 39.81 at tt, 39.72 at ss_cold, 41.74 at
+ss_hot and 41.00 at ff_hot, and the gain readings at 32.51, 32.80, 33.08 and 33.69. At tt code 40
+read +0.100 mV. At ss_hot code 40, read after the step down from 48, gave -0.083 mV and code 41,
+read after the step down from 42, gave -0.162 mV, so the later reading of the higher code lay lower.
+The step from 48 had not yet settled.
 
 Magic lists the extracted block's 370 parasitic capacitors in a different order in each extraction,
 and ngspice's answer moves with that order: two clean-clone CI runs with the same circuits (commits
@@ -191,29 +196,27 @@ cpu-record`), which sums the CPU time that each ngspice run prints or that a com
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| calcurrent | 1 | 14.5 |
-| conversion | 4 | 24.7 |
-| flow | 1 | 5.0 |
+| calcurrent | 1 | 9.5 |
+| conversion | 4 | 14.6 |
+| flow | 1 | 3.4 |
 | logic | 1 | 0.0 |
-| mismatch | 20 | 71.3 |
+| mismatch | 20 | 54.3 |
 | startup | 4 | 0.1 |
-| trim | 4 | 374.0 |
-| trimrange | 4 | 2.1 |
+| trim | 4 | 275.6 |
+| trimrange | 4 | 3.1 |
 | fault answer_on_strobe_edge: logic | 1 | 0.0 |
-| fault ml1_uncrossed: conversion | 4 | 13.9 |
-| all | 44 | 505.7 |
+| fault ml1_uncrossed: conversion | 4 | 14.6 |
+| all | 44 | 375.2 |
 
 signoff ran six benches at once on the 8 cores (`-j` of three quarters of `nproc`), and the trim
 benches ran their further ngspice runs on the two cores kept back and on the cores that trim benches
 lend once they start no more runs, so at most 8 ngspice runs were under way at once. The search took
-313 to 330 CPU-seconds a simulated microsecond (313 at ss_cold, 323 at tt, 325 at ss_hot and 330 at
-ff_hot), a slower host than any met before it (234 to 247 on the same kind of machine in the run of
-commit 8d2eb5a, near 85 on the faster one). Each search simulates 12.65 us and took 66 to 70
-CPU-minutes, and each trim bench 90 to 99 (99 at tt, with its 1.62 V runs). The whole of `.ci/run`
-took 86.7 minutes on 8 cores, over the 80 minutes allowed on the slower host and within the 120 that
-CI has. The run of commit f2af6d1, with the conversion bench still at 0.1 ns steps, took 97.5
-minutes and 536 CPU-minutes on the same host at 317 to 348 CPU-seconds a simulated microsecond. The
-40 minutes aimed at on the faster host was not measured here.
+209 to 234 CPU-seconds a simulated microsecond (209 at ss_cold, 218 at tt, 232 at ss_hot and 234 at
+ff_hot). Each search simulates 12.65 us and took 44 to 49 CPU-minutes, and each trim bench 65 to 74
+(74 at tt, with its 1.62 V runs). The whole of `.ci/run` took 63.5 minutes on 8 cores, within the
+80 minutes allowed on the slower host. The same kind of machine has run slower: the runs of commits
+dcf7a12 and f2af6d1, on the same circuits, took 86.7 and 97.5 minutes at 313 to 348 CPU-seconds a
+simulated microsecond. The 40 minutes aimed at on the faster host (near 85) was not measured here.
 
 ## Tools
 
