@@ -97,25 +97,25 @@ Search logic
   in one search would have been hidden by the count of the one before. The count is cleared before
   each search starts.
 - At tt the search settles on phase code 39, where codes 40 and 32 give 52.52 dB (a hand run on
-  these circuits). It reads code 40 500 ns
-  after the code steps down from 48, and its zeroed theta there was +0.094 mV where a settled
-  reading gives about -0.03 mV, so bit 3 was dropped. A step of the phase code first drives theta
-  the wrong way. In a run at tt with static codes stepped from 48 to 40, theta went from 3.03 mV to
-  5.08 mV within 160 ns before falling to its settled -0.10 mV. It was still about 0.09 mV high
-  500 ns after the step and within 0.005 mV after 750 ns. Meanwhile the LO2 amplitude rose 2.4 %
-  on I and fell 2.1 % on Q for about 100 ns. We take the cause to be the all-pass delay node,
-  whose DC level follows the DAC current (by the square law about 12 mV for 8 codes, not probed).
-  Cx carries that step onto the M2 gate, which re-biases through 200 kohm over about 40 ns, and M2
-  runs near weak inversion, so its current jumps with it. Re-bias resistors of 50 kohm settled the
-  step well inside 500 ns, but they lowered the LO2 level by 3.4 dB (100 kohm: 1.0 dB), which the
-  conversion gain can't spare, so they were not kept. At ss_hot the same step was still 0.33 mV
-  (about 1.8 codes) from its settled value at 500 ns and within 0.01 mV at 750 ns. A copy of the
-  RTL that gives the trials of bits 4 and 3 750 ns each found codes 40 and 32 at tt, where the
-  landed search finds 39 and 32. Its search ran 1 us longer for about the same CPU time (2124
-  against 2107 CPU-seconds on a lightly loaded host). These were hand runs outside CI, with ML1 to
-  ML4 extracted. The fix is still open, in the all-pass stage or in the schedule, because with
-  500 ns bits 2 to 0 would still keep up to about a code of error at ss_hot. The trim bench now
-  prints the zeroed comparator input at each strobe and the detector null that it gives.
+  these circuits). It reads code 40 500 ns after the code steps down from 48, and its zeroed theta
+  there read +0.100 mV in the clean-clone CI run of 8f6b6c2, where a settled reading gives about
+  -0.03 mV, so bit 3 was dropped. A step of the phase code first drives theta the wrong way. In a
+  run at tt with static codes stepped from 48 to 40, theta went from 3.03 mV to 5.08 mV within 160
+  ns before falling to its settled -0.10 mV. It was still about 0.09 mV high 500 ns after the step
+  and within 0.005 mV after 750 ns. Meanwhile the LO2 amplitude rose 2.4 % on I and fell 2.1 % on Q
+  for about 100 ns. We take the cause to be the all-pass delay node, whose DC level follows the DAC
+  current (by the square law about 12 mV for 8 codes, not probed). Cx carries that step onto the M2
+  gate, which re-biases through 200 kohm over about 40 ns, and M2 runs near weak inversion, so its
+  current jumps with it. Re-bias resistors of 50 kohm settled the step well inside 500 ns, but they
+  lowered the LO2 level by 3.4 dB (100 kohm: 1.0 dB), which the conversion gain can't spare, so they
+  were not kept. At ss_hot the same step was still 0.33 mV (about 1.8 codes) from its settled value
+  at 500 ns and within 0.01 mV at 750 ns. A copy of the RTL that gives the trials of bits 4 and 3
+  750 ns each found codes 40 and 32 at tt, where the landed search finds 39 and 32. Its search ran 1
+  us longer for about the same CPU time (2124 against 2107 CPU-seconds on a lightly loaded host).
+  These were hand runs outside CI, with ML1 to ML4 extracted. The fix is still open, in the all-pass
+  stage or in the schedule, because with 500 ns bits 2 to 0 would still keep up to about a code of
+  error at ss_hot. The trim bench now prints the zeroed comparator input at each strobe and the
+  detector null that it gives.
 
 RF mixer
 --------
