@@ -34,7 +34,7 @@ class SearchRunTest(unittest.TestCase):
             gain_trial = strobe > 6
             phase_code = phase if gain_trial else cls.PHASE_TRIALS[strobe - 1]
             gain_code = cls.GAIN_TRIALS[strobe - 7] if gain_trial else 32
-            lines += [f"strobe{strobe}_theta = {0.5e-3 * (phase_code - 40.8) - 6.6e-5:.6e}",
+            lines += [f"strobe{strobe}_theta = {0.5e-3 * (phase_code - 41.2) - 6.6e-5:.6e}",
                       f"strobe{strobe}_delta = {-0.2e-3 * (gain_code - 22.5) + 2.0e-5:.6e}",
                       f"strobe{strobe}_sel = {sel_level if gain_trial else 0.0:.4g}"]
             lines += [f"strobe{strobe}_ph{bit} = {1.8 * (phase_code >> bit & 1):.4g}" for bit in range(6)]
@@ -67,7 +67,7 @@ class SearchRunTest(unittest.TestCase):
         self.assertEqual([code for trim, code, _ in strobes if trim == "phase"], self.PHASE_TRIALS)
         self.assertEqual([code for trim, code, _ in strobes if trim == "gain"], self.GAIN_TRIALS)
         self.assertEqual([trim for trim, _, _ in strobes], ["phase"] * 6 + ["gain"] * 6)
-        self.assertAlmostEqual(strobes[0][2], 0.5e-3 * (32 - 40.8), delta=1e-9)
+        self.assertAlmostEqual(strobes[0][2], 0.5e-3 * (32 - 41.2), delta=1e-9)
         self.assertAlmostEqual(strobes[11][2], -0.2e-3 * (23 - 22.5), delta=1e-9)
 
     def test_strobe_edges_counted_from_cal_en(self):

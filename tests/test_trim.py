@@ -15,7 +15,7 @@ class FineImageTest(unittest.TestCase):
 
     # What the comparator saw at each strobe of a search that found 41 and 33 (volts, less the stored offset)
     STROBES = [("phase", 32, -4.0e-3), ("phase", 48, 3.1e-3), ("phase", 40, -0.3e-3), ("phase", 44, 1.5e-3),
-               ("phase", 42, 0.6e-3), ("phase", 41, 0.2e-3), ("gain", 32, 0.4e-3), ("gain", 48, -5.0e-3),
+               ("phase", 42, 0.6e-3), ("phase", 41, -0.2e-3), ("gain", 32, 0.4e-3), ("gain", 48, -5.0e-3),
                ("gain", 40, -2.8e-3), ("gain", 36, -1.3e-3), ("gain", 34, -0.3e-3), ("gain", 33, 0.05e-3)]
 
     def trim(self, coarse, fine, corner="ff_hot", strobes=None):
@@ -63,7 +63,7 @@ class FineImageTest(unittest.TestCase):
         self.assertEqual(status, 0)
         self.assertEqual((printed["strobe1_phase_code"], printed["strobe1_zeroed_mv"]), ("32", "-4.0000"))
         self.assertEqual((printed["strobe12_gain_code"], printed["strobe12_zeroed_mv"]), ("33", "0.0500"))
-        self.assertEqual(printed["phase_detector_null_code"], "40.600")
+        self.assertEqual(printed["phase_detector_null_code"], "41.250")
         self.assertEqual(printed["gain_detector_null_code"], "33.143")
 
     def test_readings_that_change_sign_twice_fail_after_the_figures(self):
